@@ -1,0 +1,26 @@
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+CELLS = affc_pair affc_caparray
+GDS = $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all gds rings test clean
+
+all: gds
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.tcl cells/%.dict
+	@mkdir -p build/gds build/mag/$*
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
+	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
+
+clean:
+	rm -rf build
+
+rings: build/gds/affc_pair.gds
+	$(PYTHON) checks/rings cells/affc_pair.dict build/gds/affc_pair.gds
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/affc.toml

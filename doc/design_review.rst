@@ -1,0 +1,250 @@
+Design review
+=============
+
+The AFFC amplifier was planned as a three-stage amplifier with an NMOS input
+pair in weak inversion, a Miller-compensated high-gain path, a feedforward
+output stage and an active feedback stage through Ca. The plan was reviewed
+twice before the circuit was built. The first review worked its cases with
+single-device ngspice probes, the kit's mismatch library and a numeric
+loop-gain model. The second review worked from the plan and the specification
+alone, and we checked its cases as far as the parts built so far allow.
+
+Each case below is either fixed in the design rules or still open. The last
+column names the test or run that covers it. Where that test does not exist
+yet, it names the step of the work order that adds it, and the matching row
+stays in ``signoff/pending`` until then.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A 20 uA first stage at gm/ID 4.7 left the tail sink with no voltage
+       across it (tail node below ground at tt and slow_cold with the input
+       at mid-rail). The feedback stage at gm/ID 6.3 had the same fault.
+     - serious
+     - Input pair at about 3 uA a side and gm/ID of 16 or more, feedback
+       stage at about 10 uA. Sizing holds 0.15 V or more across the tail and
+       sink devices at slow_cold.
+     - step 5 (sizing headroom test at slow_cold), step 8 (operating point
+       at every corner)
+   * - R2
+     - With a fixed cascode bias on the NMOS pair no bias value works at
+       both slow_cold and fast_hot over the 0.3 V step.
+     - serious
+     - The cascode bias follows the input common mode, or the stage is
+       folded. Every device keeps 50 mV of VDS - VDSAT at every corner and
+       both step levels, and V1 stays at 0.58 V or more at slow_cold.
+     - step 5 (saturation test at both step levels), step 6 (step bench)
+   * - R3
+     - In the follower connection of the feedback stage, w0 and Q do not
+       depend on gma or Ca, so the paper's relations cannot come from it.
+     - serious
+     - The paper's model is derived on its own and its relations are kept
+       as theory tests. Our own feedback-stage connection is pinned, derived
+       with C1, C2 and the mirror, and checked with ``.pz`` before sizing.
+     - step 3 (paper relations), step 4 (``.pz`` check)
+   * - R4
+     - The ideal lowpower point gives 60 deg at w = GBW but 56.6 deg at the
+       real crossover, and parasitic poles take it lower, below the 55 deg
+       row and outside the 5 deg prediction window.
+     - serious
+     - Crossover and phase margin are predicted at the exact crossover of
+       the full macro-model. pm_target is a crossover figure (62 deg for the
+       paper target).
+     - step 6 (prediction check at tt), step 8 (loop bench at
+       slow_hot_lowcap)
+   * - R5
+     - At ss, 125 C, -15 % reference and wcs capacitors the crossover falls
+       to about 0.98 MHz, and no corner covered that case.
+     - serious
+     - slow_hot uses wcs passives and slow_hot_lowcap uses bcs. Tables are
+       characterised over temperature. gm1/Ca is sized for 1.75 MHz at tt.
+     - step 2 (characterisation at -40, 27 and 125 C), step 8 (loop bench
+       at slow_hot)
+   * - R6
+     - A sizing that applies the Butterworth conditions while reporting
+       lowpower agrees with its own ``.pz`` run and passes every row.
+     - serious
+     - The ``.pz`` poles are also held to the figures that the named
+       strategy demands, taken from the target and the theory.
+     - step 4 (fault butterworth_as_lowpower)
+   * - R7
+     - A ring check that reads the drawing script's own ring list passes
+       when a ring is deleted or forgotten.
+     - serious
+     - ``checks/rings`` reads the device groups from the cell's dict and
+       searches the GDS for a closed tap ring of the right kind around each
+       group.
+     - ``tests/rings.test`` (RINGS_TESTS); fault ring_removed in
+       ``signoff/affc.toml``
+   * - R8
+     - The DC-gain budget counted gmf in the gain path and gave the output
+       stage 30 dB, leaving 2 to 3 dB of margin at the hot corners.
+     - minor
+     - Output stage budgeted at 20 dB from gm3 alone. Stages 1 and 2 sized
+       for 80 dB at tt. Sizing checks the gain at every corner.
+     - step 8 (loop bench at slow_hot and fast_hot)
+   * - R9
+     - MIM arrays with a dummy ring and the kit's MIM spacing and Metal5
+       enclosure need far more than the first area budget.
+     - minor
+     - Area budget rewritten for unit arrays with one shared dummy ring.
+     - area of affc_caparray from signoff (``doc/cells.rst``); spec row
+       area at step 8
+   * - R10
+     - Noise and PSRR miss their rows by a wide margin as budgeted, and the
+       negative slew needs 2.6 uA or more in the Cm-charging branch.
+     - minor
+     - Noise and PSRR stay stretch rows that print their figures. The
+       Cm-charging branch gets 2.6 uA or more.
+     - step 8 (stretch rows in signoff)
+   * - R11
+     - ngspice ignores a temperature set before ``reset``, a failed
+       ``meas`` exits 0, tclsh exits 0 after failed tests, and a test under
+       a tool constraint is skipped.
+     - minor
+     - One deck per corner, temperature and L with ``.temp``. Parsers fail
+       on a missing figure and on any Error line. ``tests/all.tcl`` exits
+       non-zero on a failed or skipped test.
+     - ``tests/all.tcl`` (exit status checked by ``make test``); step 2
+       (parser tests, characterisation at 125 C against 27 C)
+   * - R12
+     - Halving the feedback-stage width moves the phase margin only 2.6
+       deg, inside the prediction window.
+     - minor
+     - The fault patches the netlist writer while the layout is drawn from
+       sizing, so LVS catches it.
+     - step 8 (fault fbs_width_half)
+   * - R13
+     - Work items were days long, and every fault was gathered at the end.
+     - serious
+     - Items of about three hours, each ending with CI green. Each fault
+       lands with the part it tests.
+     - the issue list
+   * - R14
+     - Project rows for next-release items block every release of the
+       first amplifier.
+     - minor
+     - None. The pending list holds every planned item until it is built,
+       and signoff does not judge the project's own rows.
+     - none
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - Sizing and sign-off run only the locked corners, so a target whose
+       supply, temperature or ibias range is wider (1.0 V, 150 C) can print
+       SIGNOFF PASS and lose its first stage on the chip.
+     - serious
+     - Each target is sized and benched at corners built from its own
+       supply, temperature and ibias (plus and minus 15 %) besides the
+       locked five. A target whose ranges go past the locked corners is
+       reported as not signed off.
+     - step 2 (target validation), step 5 (sizing at the target's corners);
+       rows notaffa:target_dict and notaffa:sizing
+   * - S2
+     - No corner measures the phase margin cold with bcs capacitors, where
+       the weak-inversion input pair gains most gm, and the crossings ran
+       only the supply bench, which prints no margin.
+     - serious
+     - The crossings run the loop and step benches, add ss and ff at -40 C
+       with bcs passives, and run first on the schematic at step 6.
+     - step 6 (schematic crossings), step 12; row notaffa:crossings
+   * - S3
+     - The target has no bandwidth key, so the 2.0 MHz is fixed in the
+       code, and a chip that needs another speed is sized wrongly without a
+       message.
+     - serious
+     - A required key ``gbw_min`` (MHz, lowest unity-gain frequency over
+       the target's corners) sizes gm1/Ca and is checked against the
+       predicted crossover. The paper target sets 1.0.
+     - step 2, step 5; rows notaffa:target_dict and notaffa:sizing
+   * - S4
+     - The lowpower rule "w0 = 2 GBW" read literally gives 75.4 deg at GBW
+       with Q = 0.762, so a strategy check built on it rejects a correct
+       lowpower sizing.
+     - serious
+     - w0 is twice the Butterworth GBW, so the final lowpower design has
+       w0 = 2 Q GBW (1.524 at 60 deg at GBW, 1.70 at 62 deg at the
+       crossover). Sizing and the ``.pz`` strategy check both use this.
+     - step 3, step 4; rows notaffa:paper_relations and notaffa:pz_check
+   * - S5
+     - The bridge front end does not say where the second bridge output and
+       the gain resistor return, and the bridge's source resistance changes
+       the gain (7 instead of 10 for 5 kOhm arms).
+     - serious
+     - The front end's ports, the Rg return and the bridge resistance range
+       are defined. Sizing includes the source resistance, and a bench with
+       a real bridge measures differential gain and common-mode error.
+     - step 11; rows notaffa:bridge and notaffa:bridge:loop_gain
+   * - S6
+     - The two levels of the 0.3 V step are not given, and the input pair or
+       the tail leaves saturation when sizing and bench assume different
+       levels.
+     - serious
+     - The step runs from mid-rail - 0.15 V to mid-rail + 0.15 V. Sizing,
+       the step bench and the datasheet's input range use these levels, and
+       the loop gain is checked at both.
+     - step 5, step 6; rows notaffa:sizing and notaffa:benches
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second review. They bind the parts that later
+steps add.
+
+Target dict
+   ``gbw_min`` is a required key in MHz. ``supply``, ``temperature`` and
+   ``ibias`` define extra corners (every MOS corner at the supply and
+   temperature extremes, ibias plus and minus 15 %), which sizing and the
+   benches run besides the locked corners. A target whose ranges go past
+   the locked corners (1.08 V to 1.32 V, -40 C to 125 C, 4.25 uA to
+   5.75 uA) is reported as not signed off, whatever signoff prints.
+
+Step levels
+   The 0.3 V step runs between VDD/2 - 0.15 V and VDD/2 + 0.15 V at every
+   corner (0.39 V to 0.69 V at 1.08 V). Sizing holds saturation at both
+   levels, the step bench uses them, and the loop gain is measured at both.
+
+Lowpower strategy
+   The lowpower design keeps gma = 2 gm1, so w0 stays at twice the
+   Butterworth GBW. With Ca = c Ca_butterworth, Q = c and w0/GBW = 2c. We
+   evaluated the paper's model numerically (``tclsh doc/lowpower_ratio.tcl``,
+   run for this note) and got:
+
+   =============================  =====  ======  =========  =========  =========
+   design                         Q      w0/GBW  PM at GBW  crossover  PM there
+   =============================  =====  ======  =========  =========  =========
+   butterworth                    0.707  2.828   74.3 deg   1.023 GBW  73.9 deg
+   lowpower, 60 deg at GBW        0.762  1.523   60.0 deg   1.077 GBW  56.6 deg
+   lowpower, 62 deg at crossover  0.850  1.699   69.9 deg   1.202 GBW  62.0 deg
+   w0 = 2 GBW taken literally     0.762  2.000   75.4 deg   1.143 GBW  71.7 deg
+   =============================  =====  ======  =========  =========  =========
+
+Bridge front end
+   One bridge output drives INP and the other is the return of Rg, so the
+   bridge's common mode passes to OUT at unity and OUT sits near mid-rail.
+   The differential gain is 1 + Rf/(Rg + Rs), where Rs is the bridge's
+   source resistance (half an arm for an equal-arm bridge), and sizing sets
+   Rg for a gain of 10 over the arm range that the target gives. A bench
+   with a real rppd bridge measures the differential gain and the
+   common-mode error.
