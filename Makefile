@@ -19,7 +19,7 @@ clean:
 	rm -rf build
 
 rings: build/gds/affc_pair.gds
-	$(PYTHON) checks/rings cells/affc_pair.dict build/gds/affc_pair.gds
+	PYTHON_EXE=$(PYTHON) checks/rings cells/affc_pair.dict build/gds/affc_pair.gds
 
 test: all
 	tclsh tests/all.tcl

@@ -6,7 +6,8 @@ file mkdir $outdir
 set outfile [file join $outdir all.out]
 file delete $outfile
 
-tcltest::configure -testdir [file join $root tests] -tmpdir $outdir \
+file mkdir [file join $outdir tmp]
+tcltest::configure -testdir [file join $root tests] -tmpdir [file join $outdir tmp] \
     -singleproc 1 -outfile $outfile {*}$argv
 tcltest::runAllTests
 
