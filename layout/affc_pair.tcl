@@ -244,6 +244,9 @@ if {[catch {
     }
     file mkdir build/mag/affc_pair build/gds
     cd build/mag/affc_pair
+    file delete {*}[glob -nocomplain *.mag]
+    crashbackups stop
+    drc off
     load affc_pair -silent
     snap internal
     pair::draw [dict get $description groups pair] [dict get $description layout pair]
@@ -253,7 +256,6 @@ if {[catch {
             pair::fail "no port labelled $name"
         }
     }
-    save affc_pair
     gds write ../../gds/affc_pair.gds
 } message]} {
     puts stderr "affc_pair: $message"
