@@ -84,8 +84,10 @@ First review
      - ``checks/rings`` reads the device groups from the cell's dict and
        searches the GDS for a closed tap ring of the right kind around each
        group.
-     - ``tests/rings.test`` (RINGS_TESTS); fault ring_removed in
-       ``signoff/affc.toml``
+     - ``tests/rings.test`` (rings-present, rings-missing, rings-gap,
+       rings-wrong-kind, rings-other-group-alpha and -beta, rings-split,
+       rings-too-few, the rings-gds and rings-dict input cases,
+       rings-affc-pair); fault ring_removed in ``signoff/affc.toml``
    * - R8
      - The DC-gain budget counted gmf in the gain path and gave the output
        stage 30 dB, leaving 2 to 3 dB of margin at the hot corners.
