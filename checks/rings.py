@@ -293,6 +293,62 @@ def judge(group, others, rings, taps, dbu):
     return False, f"ring missing: no {group.tap} around its {found} gates"
 
 
+def innermost_counts(gates, rings):
+    counts = [0] * len(rings)
+    loose = 0
+    for gate in gates:
+        single = gate_region([gate])
+        holders = [index for index, ring in enumerate(rings) if enclosed(single, ring)]
+        if holders:
+            counts[min(holders, key=lambda index: rings[index].hole.area())] += 1
+        else:
+            loose += 1
+    return counts, loose
+
+
+def fit(groups, room):
+    if not groups:
+        return []
+    for index, space in enumerate(room):
+        if space >= groups[0].expected:
+            room[index] -= groups[0].expected
+            rest = fit(groups[1:], room)
+            room[index] += groups[0].expected
+            if rest is not None:
+                return [index] + rest
+    return None
+
+
+# Groups of one kind and size can't be told apart by their gates, so their
+# gates are pooled and every group must fit whole into one ring.
+def judge_pool(pool, rings):
+    first = pool[0]
+    found = len(first.gates)
+    expected = sum(group.expected for group in pool)
+    shared = (f"{first.kind} gates of {first.size_text()} shared by groups "
+              f"{', '.join(group.name for group in pool)}")
+
+    def everyone(message):
+        return {group.name: (False, message) for group in pool}
+
+    if found < expected:
+        return everyone(f"too few gates: {found} {shared}, {expected} expected")
+    own = [ring for ring in rings if ring.tap == first.tap]
+    counts, loose = innermost_counts(first.gates, own)
+    if loose:
+        return everyone(f"ring missing or open: {loose} of the {found} {shared} "
+                        f"lie in no closed {first.tap} ring")
+    order = sorted(pool, key=lambda group: -group.expected)
+    places = fit(order, list(counts))
+    if places is None:
+        held = ", ".join(str(count) for count in sorted(counts, reverse=True) if count)
+        return everyone(f"ring incomplete: closed {first.tap} rings hold {held} of the {found} "
+                        f"{shared}, which does not split into whole groups")
+    return {group.name: (True, f"closed {first.tap} ring around {group.expected} gates, "
+                               f"pooled with the other {shared}")
+            for group in order}
+
+
 def check(dict_path, gds_path):
     groups = read_groups(dict_path)
     layout, top = read_layout(gds_path)
@@ -317,10 +373,22 @@ def check(dict_path, gds_path):
             if polygon.is_box() and matches(polygon.bbox(), group, dbu):
                 group.gates.append(polygon)
 
+    pools = {}
+    for group in groups:
+        key = (group.kind, round(group.finger_width / GRID), round(group.length / GRID))
+        pools.setdefault(key, []).append(group)
+    results = {}
+    for pool in pools.values():
+        if len(pool) > 1:
+            results.update(judge_pool(pool, rings))
+            continue
+        group = pool[0]
+        others = [other for other in groups if other is not group]
+        results[group.name] = judge(group, others, rings, taps, dbu)
+
     failed = 0
     for group in groups:
-        others = [other for other in groups if other is not group]
-        passed, message = judge(group, others, rings, taps, dbu)
+        passed, message = results[group.name]
         if passed:
             print(f"{group.name}: {message}")
         else:

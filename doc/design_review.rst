@@ -86,8 +86,8 @@ First review
        group.
      - ``tests/rings.test`` (rings-present, rings-missing, rings-gap,
        rings-wrong-kind, rings-other-group-alpha and -beta, rings-split,
-       rings-too-few, the rings-gds and rings-dict input cases,
-       rings-affc-pair); fault ring_removed in ``signoff/affc.toml``
+       rings-too-few, rings-same and rings-unequal for groups of one size,
+       the rings-gds and rings-dict input cases, rings-affc-pair); fault ring_removed in ``signoff/affc.toml``
    * - R8
      - The DC-gain budget counted gmf in the gain path and gave the output
        stage 30 dB, leaving 2 to 3 dB of margin at the hot corners.

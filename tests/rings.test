@@ -42,7 +42,7 @@ test rings-layouts {the generator writes every test layout} -body {
     }
     exec $python [file join $cases make_layouts.py] $layouts
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
-} -result {nmos_bare nmos_few nmos_gap nmos_ntap nmos_ring nmos_split not_gds pmos_ring two_alpha two_beta two_both two_tops}
+} -result {nmos_bare nmos_few nmos_gap nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_together same_uneven two_alpha two_beta two_both two_tops}
 
 test rings-kit-layout {Magic draws kit devices with their own guard rings} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -76,6 +76,26 @@ test rings-kit-guard {the guard rings of the kit's own generators are found} -bo
     run_rings [case kit] [layout kit_devices]
 } -match regexp -result {^exit 0\ninput: closed ptap ring around 1 gates\nmirror: closed ntap ring around 2 gates\n$}
 
+test rings-same-apart {two groups of one size, each in its own ring, pass} -body {
+    run_rings [case same] [layout same_apart]
+} -match regexp -result {^exit 0\ngamma: closed ptap ring around 6 gates, pooled .*\ndelta: closed ptap ring around 6 gates, pooled .*\n$}
+
+test rings-same-together {two groups of one size in one ring pass} -body {
+    run_rings [case same] [layout same_together]
+} -match regexp -result {^exit 0\ngamma: closed ptap ring around 6 gates, .*\ndelta: closed ptap ring around 6 gates, .*\n$}
+
+test rings-same-nested {an outer ring around two ringed groups of one size passes} -body {
+    run_rings [case same] [layout same_nested]
+} -match regexp -result {^exit 0\ngamma: closed .*\ndelta: closed .*\n$}
+
+test rings-unequal {groups of 8 and 4 gates of one size fill rings of 8 and 4} -body {
+    run_rings [case unequal] [layout same_uneven]
+} -match regexp -result {^exit 0\nlarge: closed ptap ring around 8 gates, .*\nsmall: closed ptap ring around 4 gates, .*\n$}
+
+test rings-unequal-reversed {the same groups listed the other way round} -body {
+    run_rings [case unequal_reversed] [layout same_uneven]
+} -match regexp -result {^exit 0\nsmall: closed ptap ring around 4 gates, .*\nlarge: closed ptap ring around 8 gates, .*\n$}
+
 # RINGS WRONG
 
 test rings-missing {no ring around the group fails} -body {
@@ -105,6 +125,14 @@ test rings-split {a ring around one of the two rows of the pair fails} -body {
 test rings-too-few {fewer gates of the group's size than the dict asks fail} -body {
     run_rings [case nmos] [layout nmos_few]
 } -match regexp -result {^exit [1-9]\n.*rings: pair: too few gates: 10 .* 12 expected}
+
+test rings-same-one {of two groups of one size only one is ringed} -body {
+    run_rings [case same] [layout same_one]
+} -match regexp -result {^exit [1-9]\n\nrings: gamma: ring missing or open: 6 of the 12 .* gamma, delta .*\nrings: delta: ring missing or open}
+
+test rings-same-uneven {rings of 4 and 8 gates hold no two whole groups of 6} -body {
+    run_rings [case same] [layout same_uneven]
+} -match regexp -result {^exit [1-9]\n\nrings: gamma: ring incomplete: closed ptap rings hold 8, 4 of the 12 }
 
 # INPUTS
 

@@ -131,6 +131,27 @@ def two_groups(directory, name, ringed):
     write(layout, directory, name)
 
 
+def same_size(directory, name, rings):
+    layout, top = new_layout(name)
+    boxes = [place_group(top, ALPHA, 0, 0, 6, 1), place_group(top, ALPHA, 0, 20, 6, 1)]
+    # An outer ring keeps clear of the inner ones.
+    spread = 3.0 if len(rings) > 1 else 0.0
+    for ringed in rings:
+        if len(ringed) == 2:
+            ring(top, "ptap", (boxes[0][0] - spread, boxes[0][1] - spread,
+                               boxes[1][2] + spread, boxes[1][3] + spread))
+        else:
+            ring(top, "ptap", boxes[ringed[0]])
+    write(layout, directory, name)
+
+
+def same_uneven(directory):
+    layout, top = new_layout("same_uneven")
+    ring(top, "ptap", place_group(top, ALPHA, 0, 0, 4, 1))
+    ring(top, "ptap", place_group(top, ALPHA, 0, 20, 8, 1))
+    write(layout, directory, "same_uneven")
+
+
 def two_tops(directory):
     layout, top = new_layout("first")
     box = place_group(top, NMOS_PAIR, 0, 0, 6, 2)
@@ -152,6 +173,11 @@ def main(directory):
     two_groups(directory, "two_alpha", ["alpha"])
     two_groups(directory, "two_beta", ["beta"])
     two_groups(directory, "two_both", ["alpha", "beta"])
+    same_size(directory, "same_apart", [[0], [1]])
+    same_size(directory, "same_together", [[0, 1]])
+    same_size(directory, "same_one", [[0]])
+    same_size(directory, "same_nested", [[0], [1], [0, 1]])
+    same_uneven(directory)
     two_tops(directory)
 
     with open(os.path.join(directory, "not_gds.gds"), "w") as channel:
