@@ -3,11 +3,14 @@ Design review
 
 The AFFC amplifier was planned as a three-stage amplifier with an NMOS input
 pair in weak inversion, a Miller-compensated high-gain path, a feedforward
-output stage and an active feedback stage through Ca. The plan was reviewed
-twice before the circuit was built. The first review worked its cases with
-single-device ngspice probes, the kit's mismatch library and a numeric
-loop-gain model. The second review worked from the plan and the specification
-alone, and we checked its cases as far as the parts built so far allow.
+output stage and an active feedback stage through Ca. The plan went through
+two design reviews before the circuit was built. The first worked its cases
+with single-device ngspice probes, the kit's mismatch library and a numeric
+loop-gain model. The second worked from the plan and the specification
+alone. Of its cases only the lowpower ratio (S4) could be evaluated with what
+is built so far, by ``doc/lowpower_ratio.tcl``. The bridge gain of S5 was
+recomputed by hand (1 + 45 kOhm / 7.5 kOhm = 7). The other cases bind parts
+that are not built yet and enter as rules below.
 
 Each case below is either fixed in the design rules or still open. The last
 column names the test or run that covers it. Where that test does not exist

@@ -27,7 +27,18 @@ On a fresh machine, from the project's root:
     make          # builds every layout and netlist of the default target into build/
     make test     # tcltest suite, then signoff run signoff/affc.toml, whole
 
-`.ci/run` does the same from a clean tree, installs the Debian packages it
+For now the default target is the two cells. Their schematic netlists are
+sources in `cells/` (the cap array's is written by
+`tclsh cells/affc_caparray_spice.tcl`, and a test checks that the committed
+file is what it writes), so `make` draws their GDS from the dicts.
+
+`make rings` runs the own guard-ring check `checks/rings DICT GDS` on the
+pair. It reads the device groups from the cell's dict and looks in the GDS
+for a closed tap ring of the right kind (ptap around NMOS, ntap around PMOS)
+around each group, and exits non-zero with the group's name when one is
+missing, open or of the wrong kind.
+
+`.ci/run` does the same as `make test` from a clean tree, installs the Debian packages it
 uses (tcl, tcllib, make, patch), checks that every tool below is on PATH, and
 ends with a line `N passed, N failed`.
 
