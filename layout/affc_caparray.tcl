@@ -13,6 +13,12 @@ proc caparray::read_sizes {} {
     set channel [open [file join $root cells $cell.dict]]
     set sizes [read $channel]
     close $channel
+    foreach side {w l} {
+        set value [dict get $sizes unit $side]
+        if {![string is double -strict $value] || $value < 5.0 || $value > 10.0} {
+            error "unit $side is '$value' in $cell.dict, not 5 um to 10 um"
+        }
+    }
     set rows [dict get $sizes rows]
     set count [llength [lindex $rows 0]]
     foreach row $rows {
