@@ -18,8 +18,15 @@ build/gds/%.gds: layout/%.tcl cells/%.dict
 clean:
 	rm -rf build
 
-rings: build/gds/affc_pair.gds
-	PYTHON_EXE=$(PYTHON) checks/rings cells/affc_pair.dict build/gds/affc_pair.gds
+# every cell whose dict holds device groups
+RING_CELLS = $(foreach cell,$(CELLS),$(if $(shell grep -l '^groups' cells/$(cell).dict),$(cell)))
+
+rings: $(RING_CELLS:%=build/gds/%.gds)
+	@test -n "$(RING_CELLS)" || { echo "no cell dict holds device groups"; exit 1; }
+	@for cell in $(RING_CELLS); do \
+	    echo "rings: $$cell"; \
+	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds || exit 1; \
+	done
 
 test: all
 	tclsh tests/all.tcl
