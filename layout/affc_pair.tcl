@@ -6,7 +6,6 @@ namespace eval pair {
     variable strip_x 0.69     ;# source and drain Metal1 strips at +-strip_x
     variable strip_half 0.13
     variable strip_bottom -2.525
-    variable strip_top 2.335
     variable pad_bottom 2.545 ;# gate contact pad on top
     variable poly_bottom -2.775
     variable active_half 0.84
@@ -113,7 +112,6 @@ proc pair::draw {group arrangement} {
     variable strip_x
     variable strip_half
     variable strip_bottom
-    variable strip_top
     variable pad_bottom
     variable poly_bottom
     variable active_half
