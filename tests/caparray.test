@@ -48,4 +48,84 @@ test caparray-cm-1 {Cm is within 5 % of 4 pF} -body {
     within [expr {[dict get $sizes cm] * [unit_ff $sizes]}] 4000.0 0.05
 } -result 1
 
+# EXTRACTED ARRAY
+
+# Figures that ngspice printed as "name = value"; any Error line, a missing
+# figure or one that is no number fails, because ngspice exits 0 regardless.
+proc figures {text names} {
+    if {[regexp -line {^.*Error.*$} $text line]} {
+        error "ngspice: $line"
+    }
+    set found {}
+    foreach name $names {
+        if {![regexp -line "^$name = (\\S*)\$" $text -> value]} {
+            error "ngspice printed no $name"
+        }
+        if {![string is double -strict $value]} {
+            error "ngspice printed $name = '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+proc ac_run {} {
+    set folder [file join $::root build tests caparray_ac]
+    file delete -force $folder
+    file mkdir $folder
+    exec signoff extract [file join $::root signoff affc.toml] affc_caparray \
+        --out [file join $folder signoff] --to $folder 2>@1
+    file copy [file join $::root tests cases caparray ac.cir] \
+        [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        set output [exec env PDK=ihp-sg13g2 ngspice -b ac.cir 2>@1]
+    } finally {
+        cd $here
+    }
+    return [figures $output {ca_pf cm_pf top_coupling_ff bottom_coupling_ff}]
+}
+
+test caparray-figures-1 {a figure that ngspice did not print fails} -body {
+    figures "ca_pf = 5.0\n" {ca_pf cm_pf}
+} -returnCodes error -result {ngspice printed no cm_pf}
+
+test caparray-figures-2 {a figure that is no number fails} -body {
+    figures "ca_pf = 5.O\n" {ca_pf}
+} -returnCodes error -result {ngspice printed ca_pf = '5.O', not a number}
+
+test caparray-figures-3 {an Error line fails even with every figure printed} -body {
+    figures "Error: no such vector cm_pf\nca_pf = 5.0\n" {ca_pf}
+} -returnCodes error -result {ngspice: Error: no such vector cm_pf}
+
+test caparray-figures-4 {an empty figure fails} -body {
+    figures "ca_pf = \n" {ca_pf}
+} -returnCodes error -result {ngspice printed ca_pf = '', not a number}
+
+set extracted {}
+
+test caparray-extracted-run {the AC deck runs on the extracted array} -body {
+    set extracted [ac_run]
+    dict keys $extracted
+} -result {ca_pf cm_pf top_coupling_ff bottom_coupling_ff}
+
+# Wiring and substrate add about 2 % to each capacitor
+test caparray-extracted-ca {extracted Ca is the units' sum plus at most 3 %} -body {
+    set units [expr {[dict get $sizes ca] * [unit_ff $sizes] / 1000.0}]
+    set ca [dict get $extracted ca_pf]
+    expr {$ca >= $units && $ca <= 1.03 * $units}
+} -result 1
+
+test caparray-extracted-cm {extracted Cm is the units' sum plus at most 3 %} -body {
+    set units [expr {[dict get $sizes cm] * [unit_ff $sizes] / 1000.0}]
+    set cm [dict get $extracted cm_pf]
+    expr {$cm >= $units && $cm <= 1.03 * $units}
+} -result 1
+
+test caparray-extracted-coupling {Ca and Cm couple by less than 10 fF at either plate} -body {
+    list [expr {[dict get $extracted top_coupling_ff] < 10.0}] \
+        [expr {[dict get $extracted bottom_coupling_ff] < 10.0}]
+} -result {1 1}
+
 cleanupTests
