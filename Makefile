@@ -5,13 +5,16 @@ GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all gds rings test clean
 
+# A recipe that fails takes its target with it.
+.DELETE_ON_ERROR:
+
 all: gds
 
 gds: $(GDS)
 
 build/gds/%.gds: layout/%.tcl cells/%.dict
 	@mkdir -p build/gds build/mag/$*
-	@rm -f $@
+	@rm -f $@ $@.part
 	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
 	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
 

@@ -10,26 +10,69 @@ proc caparray::read_sizes {} {
     variable root
     variable cell
     variable sizes
-    set channel [open [file join $root cells $cell.dict]]
+    set path cells/$cell.dict
+    if {[catch {open [file join $root $path]} channel]} {
+        error "cannot read $path"
+    }
     set sizes [read $channel]
     close $channel
-    foreach side {w l} {
-        set value [dict get $sizes unit $side]
-        if {![string is double -strict $value] || $value < 5.0 || $value > 10.0} {
-            error "unit $side is '$value' in $cell.dict, not 5 um to 10 um"
+    if {[catch {dict size $sizes}]} {
+        error "$path is not a Tcl dict"
+    }
+    set numbers {pitch {routing top_bus} {routing top_offset} {routing bottom_bus}
+        {routing bottom_offset} {routing spine} {routing spine_gap} {routing ground_spine}
+        {routing ground_gap} {routing via_inset} {routing via_edge} {routing topvia1_inset}}
+    foreach key [concat {{unit w} {unit l} ca cm rows} $numbers] {
+        if {[catch {dict exists $sizes {*}$key} found] || !$found} {
+            error "$key: missing from $path"
         }
     }
+
+    # NUMBERS
+    foreach side {w l} {
+        set value [dict get $sizes unit $side]
+        if {![string is double -strict $value]} {
+            error "unit $side: '$value' is not a number"
+        }
+        if {$value < 5.0 || $value > 10.0} {
+            error "unit $side: $value um is outside 5 um to 10 um"
+        }
+    }
+    foreach key $numbers {
+        set value [dict get $sizes {*}$key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$key: '$value' is not a positive number"
+        }
+    }
+    foreach key {ca cm} {
+        set value [dict get $sizes $key]
+        if {![string is integer -strict $value] || $value <= 0} {
+            error "$key: '$value' is not a positive whole number"
+        }
+    }
+
+    # ROWS
     set rows [dict get $sizes rows]
     set count [llength [lindex $rows 0]]
+    if {$count == 0} {
+        error "rows: no units in $path"
+    }
+    set index 0
     foreach row $rows {
+        incr index
         if {[llength $row] != $count} {
-            error "rows of unequal length in $cell.dict"
+            error "rows: row $index holds [llength $row] units, not $count like row 1"
+        }
+        foreach letter $row {
+            if {$letter ni {a m}} {
+                error "rows: row $index holds '$letter', not a or m"
+            }
         }
     }
     foreach {name letter} {ca a cm m} {
         set found [llength [lsearch -all [concat {*}$rows] $letter]]
         if {$found != [dict get $sizes $name]} {
-            error "$name is [dict get $sizes $name] in $cell.dict, but the rows hold $found"
+            error "$name: [dict get $sizes $name], but the rows hold $found units $letter"
         }
     }
 }
@@ -335,9 +378,13 @@ proc caparray::label_ports {} {
 }
 
 # BUILD
+# Magic writes to a part file that is renamed only once it holds data, so a
+# run that fails or stops halfway leaves no GDS for make to take as current.
 proc caparray::build {} {
     variable root
     variable cell
+    set gds [file join $root build gds $cell.gds]
+    file delete $gds $gds.part
     read_sizes
     set scratch [file join $root build mag $cell]
     file mkdir $scratch [file join $root build gds]
@@ -352,7 +399,12 @@ proc caparray::build {} {
     tie_dummies
     label_ports
     select top cell
-    gds write [file join $root build gds $cell.gds]
+    gds write $gds.part
+    if {![file exists $gds.part] || [file size $gds.part] == 0} {
+        file delete $gds.part
+        error "no GDS written to $gds.part"
+    }
+    file rename -force $gds.part $gds
 }
 
 if {[catch {caparray::build} problem]} {

@@ -39,7 +39,32 @@ proc pair::read_dict {path} {
     if {[catch {dict size $text}]} {
         fail "$path is not a Tcl dict"
     }
+    foreach table {{groups pair} {layout pair}} {
+        if {![dict exists $text {*}$table]} {
+            fail "$table: missing from $path"
+        }
+        if {[catch {dict size [dict get $text {*}$table]}]} {
+            fail "$table: not a Tcl dict in $path"
+        }
+    }
     return $text
+}
+
+proc pair::require {table name keys} {
+    foreach key $keys {
+        if {![dict exists $table $key]} {
+            fail "$name $key: missing from cells/affc_pair.dict"
+        }
+    }
+}
+
+proc pair::positive {table name keys} {
+    foreach key $keys {
+        set value [dict get $table $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$name $key: '$value' is not a positive number"
+        }
+    }
 }
 
 # ROW PATTERN
@@ -57,16 +82,10 @@ proc pair::row_pattern {row per_row first second} {
 }
 
 proc pair::draw {group arrangement} {
-    foreach key {kind w l nf units dummies} {
-        if {![dict exists $group $key]} {
-            fail "group pair has no $key"
-        }
-    }
-    foreach key {rows column_pitch row_pitch ring_gap nets} {
-        if {![dict exists $arrangement $key]} {
-            fail "layout of pair has no $key"
-        }
-    }
+    require $group "groups pair" {kind w l nf units dummies}
+    require $arrangement "layout pair" {rows column_pitch row_pitch ring_gap nets}
+    positive $group "groups pair" {w l}
+    positive $arrangement "layout pair" {column_pitch row_pitch ring_gap}
     set kind [dict get $group kind]
     set width [dict get $group w]
     set length [dict get $group l]
@@ -77,33 +96,41 @@ proc pair::draw {group arrangement} {
     set ring_gap [dict get $arrangement ring_gap]
     set nets [dict get $arrangement nets]
     if {$kind ne "nmos"} {
-        fail "pair must be nmos, not $kind"
-    }
-    foreach value [list $width $length $pitch $row_pitch $ring_gap] {
-        if {![string is double -strict $value] || $value <= 0} {
-            fail "size '$value' is not a positive number"
-        }
+        fail "groups pair kind: $kind, but the pair is drawn for nmos"
     }
     if {$fingers != 1} {
-        fail "the routing is drawn for nf 1, not $fingers"
+        fail "groups pair nf: $fingers, but the routing is drawn for nf 1"
     }
     if {$width > 10.0} {
-        fail "finger width $width um is over 10 um"
+        fail "groups pair w: finger width $width um is over 10 um"
     }
-    set devices [dict keys [dict get $group units]]
-    if {[llength $devices] != 2} {
-        fail "pair needs exactly two devices, got $devices"
+
+    # UNITS AND ROWS
+    set units [dict get $group units]
+    if {[catch {dict size $units} size] || $size != 2} {
+        fail "groups pair units: needs two devices with their counts, not '$units'"
     }
-    lassign $devices first second
-    set count [dict get $group units $first]
-    if {$count != [dict get $group units $second]} {
-        fail "$first and $second need equal unit counts"
+    lassign [dict keys $units] first second
+    dict for {device count} $units {
+        if {![string is integer -strict $count] || $count <= 0} {
+            fail "groups pair units: $device count '$count' is not a positive whole number"
+        }
     }
-    if {$rows < 2 || $rows % 2 || $count % (2 * $rows)} {
-        fail "$count units a device do not split into $rows rows of equal halves"
+    set count [dict get $units $first]
+    if {$count != [dict get $units $second]} {
+        fail "groups pair units: $first has $count and $second has [dict get $units $second], but they need equal counts"
     }
-    if {[dict get $group dummies] != 2 * $rows} {
-        fail "dummies must be two a row ([expr {2 * $rows}])"
+    if {![string is integer -strict $rows] || $rows < 2 || $rows % 2 || $count % (2 * $rows)} {
+        fail "layout pair rows: $count units a device do not split into '$rows' rows of equal halves"
+    }
+    set dummies [dict get $group dummies]
+    if {$dummies != 2 * $rows} {
+        fail "groups pair dummies: $dummies, but $rows rows need two each ([expr {2 * $rows}])"
+    }
+    foreach path [list [list $first gate] [list $first drain] [list $second gate] [list $second drain] source bulk] {
+        if {[catch {dict get $nets {*}$path}]} {
+            fail "layout pair nets: no net for $path"
+        }
     }
     set per_row [expr {$count / $rows}]
 
@@ -234,12 +261,24 @@ proc pair::draw {group arrangement} {
     port make
 }
 
+# GDS
+# Magic writes to a part file that is renamed only once it holds data, so a
+# run that fails or stops halfway leaves no GDS for make to take as current.
+proc pair::write_gds {path} {
+    set part $path.part
+    gds write $part
+    if {![file exists $part] || [file size $part] == 0} {
+        file delete $part
+        fail "no GDS written to $part"
+    }
+    file rename -force $part $path
+}
+
 # MAIN
 if {[catch {
+    set gds [file normalize build/gds/affc_pair.gds]
+    file delete $gds $gds.part
     set description [pair::read_dict cells/affc_pair.dict]
-    if {![dict exists $description groups pair] || ![dict exists $description layout pair]} {
-        pair::fail "cells/affc_pair.dict needs groups pair and layout pair"
-    }
     file mkdir build/mag/affc_pair build/gds
     cd build/mag/affc_pair
     file delete {*}[glob -nocomplain *.mag]
@@ -254,7 +293,7 @@ if {[catch {
             pair::fail "no port labelled $name"
         }
     }
-    gds write ../../gds/affc_pair.gds
+    pair::write_gds $gds
 } message]} {
     puts stderr "affc_pair: $message"
     exit 1
