@@ -75,6 +75,20 @@ proc caparray::read_sizes {} {
             error "$name: [dict get $sizes $name], but the rows hold $found units $letter"
         }
     }
+
+    # Ca left of and above Cm
+    set index 0
+    foreach row $rows {
+        incr index
+        if {[string match *m*a* [join $row ""]]} {
+            error "rows: row $index from the top has an a right of an m"
+        }
+    }
+    for {set column 0} {$column < $count} {incr column} {
+        if {[string match *m*a* [join [lmap row $rows {lindex $row $column}] ""]]} {
+            error "rows: column [expr {$column + 1}] from the left has an a below an m"
+        }
+    }
 }
 
 proc caparray::size {args} {
@@ -186,9 +200,10 @@ proc caparray::place_units {} {
 
 # TOP PLATES
 # A row's TopMetal2 bus runs from its spine to the farthest unit of its net,
-# CA_TOP from the left and CM_TOP from the right. Keep Ca left of Cm in every
-# row and above it in every column: a checkerboard put about 0.14 pF between
-# the tops and 0.17 pF between the bottoms of Ca and Cm in extraction.
+# CA_TOP from the left and CM_TOP from the right. Ca stays left of Cm in every
+# row and above it in every column (read_sizes refuses other rows): a
+# checkerboard put about 0.14 pF between the tops and 0.17 pF between the
+# bottoms of Ca and Cm in extraction.
 proc caparray::top_band {row letter} {
     set offset [size routing top_offset]
     set width [size routing top_bus]

@@ -169,6 +169,22 @@ test layout-caparray-ragged {rows of unequal length fail} -body {
     draw affc_caparray caparray_ragged
 } -result {1 {} {affc_caparray: rows: row 2 holds 3 units, not 4 like row 1}}
 
+test layout-caparray-staircase {Ca left of and above Cm along a stepped boundary is drawn} -body {
+    draw affc_caparray caparray_staircase
+} -result {0 affc_caparray.gds {}}
+
+test layout-caparray-checkerboard {interleaved Ca and Cm fail} -body {
+    draw affc_caparray caparray_checkerboard
+} -result {1 {} {affc_caparray: rows: row 1 from the top has an a right of an m}}
+
+test layout-caparray-row-swapped {one Ca unit swapped right across the boundary in a row fails} -body {
+    draw affc_caparray caparray_row_swapped
+} -result {1 {} {affc_caparray: rows: row 1 from the top has an a right of an m}}
+
+test layout-caparray-column-swapped {one Ca unit swapped down across the boundary in a column fails} -body {
+    draw affc_caparray caparray_column_swapped
+} -result {1 {} {affc_caparray: rows: column 2 from the left has an a below an m}}
+
 test layout-caparray-unbalanced {a dict with unbalanced braces fails} -body {
     draw affc_caparray caparray_unbalanced
 } -result {1 {} {affc_caparray: cells/affc_caparray.dict is not a Tcl dict}}
