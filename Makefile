@@ -13,6 +13,8 @@ all: gds
 gds: $(GDS)
 
 build/gds/%.gds: layout/%.tcl cells/%.dict
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/ihp-sg13g2" || { \
+	    echo "PDK_ROOT must name the folder that holds ihp-sg13g2 (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
 	@mkdir -p build/gds build/mag/$*
 	@rm -f $@ $@.part
 	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }

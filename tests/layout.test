@@ -209,4 +209,14 @@ test layout-make-broken {make on a broken dict fails and removes the GDS it had 
     lrange [run_make $folder {} build/gds/affc_pair.gds] 0 1
 } -result {1 {}}
 
+test layout-make-no-pdk {make without PDK_ROOT fails first and says what to set} -body {
+    set folder [copy_tree make_no_pdk]
+    run_make $folder {-u PDK_ROOT}
+} -match glob -result {1 {} {PDK_ROOT must name the folder that holds ihp-sg13g2 (PDK_ROOT is '')*}}
+
+test layout-make-no-kit {make with a PDK_ROOT that holds no ihp-sg13g2 fails the same way} -body {
+    set folder [copy_tree make_no_kit]
+    run_make $folder [list PDK_ROOT=[file join $folder nokit]]
+} -match glob -result "1 {} {PDK_ROOT must name the folder that holds ihp-sg13g2 (PDK_ROOT is '*nokit')*}"
+
 cleanupTests
