@@ -1,0 +1,65 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set notaffa [file join $root bin notaffa]
+set runs [file join $root build tests notaffa]
+file mkdir $runs
+
+# Run bin/notaffa through its own #! line and return the exit status, the
+# standard output and the standard error.
+proc notaffa {args} {
+    set output [file join $::runs stdout]
+    set errors [file join $::runs stderr]
+    set status 0
+    if {[catch {exec $::notaffa {*}$args > $output 2> $errors} problem options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return "exec failed: $problem"
+        }
+        set status [lindex $code 2]
+    }
+    set result [list $status]
+    foreach path [list $output $errors] {
+        set channel [open $path]
+        lappend result [string trim [read $channel]]
+        close $channel
+    }
+    return $result
+}
+
+set usage "usage: notaffa STAGE TARGET
+
+Stages (in order): target characterise size predict netlist bench layout views.
+The stages are not built yet. The cells affc_pair and affc_caparray are drawn
+from cells/*.dict by `make`."
+
+# HELP
+
+foreach {name word} {word help short -h long --help} {
+    test notaffa-help-$name "notaffa $word prints the usage and exits 0" -body {
+        notaffa $word
+    } -result [list 0 $usage {}]
+}
+
+test notaffa-bare {notaffa without a stage prints the usage and exits 1} -body {
+    notaffa
+} -result [list 1 {} $usage]
+
+# STAGES
+
+foreach stage {target characterise size predict netlist bench layout views} {
+    test notaffa-stage-$stage "the planned stage $stage is not built yet" -body {
+        notaffa $stage affc
+    } -result [list 1 {} "notaffa: stage '$stage' is not built yet"]
+}
+
+# UNKNOWN WORDS
+
+foreach {name word} {plural sizes capital Layout kit nokit option --verbose} {
+    test notaffa-unknown-$name "notaffa $word is refused as an unknown stage" -body {
+        notaffa $word affc
+    } -result [list 1 {} "notaffa: unknown stage '$word'\n$usage"]
+}
+
+cleanupTests
