@@ -1,71 +1,103 @@
 package require tcltest 2.5
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set outdir [file join $root build tests]
-file mkdir $outdir
-set outfile [file join $outdir all.out]
-file delete $outfile
+# Test files are sourced into this interpreter and set globals of their own
+# (root, cases, ...), so the runner keeps its state in a namespace.
+namespace eval ::suite {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable misses [file join $root tests misses]
+    variable outdir [file join $root build tests]
+}
 
-file mkdir [file join $outdir tmp]
-tcltest::configure -testdir [file join $root tests] -tmpdir [file join $outdir tmp] \
-    -singleproc 1 -outfile $outfile {*}$argv
+# OPTIONS
+set options {}
+foreach {name value} $argv {
+    switch -- $name {
+        -misses { set ::suite::misses [file normalize $value] }
+        -outdir { set ::suite::outdir [file normalize $value] }
+        default { lappend options $name $value }
+    }
+}
+set ::suite::outfile [file join $::suite::outdir all.out]
+file mkdir [file join $::suite::outdir tmp]
+file delete $::suite::outfile
+
+tcltest::configure -testdir [file join $::suite::root tests] \
+    -tmpdir [file join $::suite::outdir tmp] -singleproc 1 \
+    -outfile $::suite::outfile {*}$options
+
+# A test file that calls exit would end the run before any summary, so exit
+# raises an error while the files run and shows up as a test file error.
+rename ::exit ::suite::exit
+proc ::exit {{status 0}} {
+    error "test file called exit $status"
+}
 tcltest::runAllTests
+flush [tcltest::outputChannel]
 
 # RESULTS
-set channel [open $outfile]
-set output [read $channel]
-close $channel
-puts -nonewline $output
+namespace eval ::suite {
+    set channel [open $outfile]
+    set output [read $channel]
+    close $channel
+    puts -nonewline $output
 
-proc known_misses {path} {
-    set names {}
-    if {![file exists $path]} {
+    proc known_misses {path} {
+        set names {}
+        if {![file exists $path]} {
+            return $names
+        }
+        set channel [open $path]
+        foreach line [split [read $channel] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            lappend names [lindex [split $line] 0]
+        }
+        close $channel
         return $names
     }
-    set channel [open $path]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+
+    set listed [known_misses $misses]
+    set missed {}
+    foreach {line name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] {
+        if {$name in $listed} {
+            lappend missed $name
         }
-        lappend names [lindex [split $line] 0]
     }
-    close $channel
-    return $names
-}
 
-set misses [known_misses [file join $root tests misses]]
-set failed [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
-set unexpected {}
-set missed {}
-foreach {line name} $failed {
-    if {$name in $misses} {
-        lappend missed $name
-    } else {
-        lappend unexpected $name
+    if {![regexp -line {^all.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
+            $output -> total passed skipped failed]} {
+        puts "tests: no tcltest summary line in $outfile"
+        exit 1
     }
-}
+    set errors [regexp -all -line {^Test file error} $output]
 
-if {![regexp -line {all.tcl:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} \
-        $output -> total passed skipped failcount]} {
-    puts "tests: no tcltest summary line in $outfile"
-    exit 1
-}
-set errors [regexp -all -line {^Test file error} $output]
+    # A failure whose FAILED line could not be read counts as unexpected.
+    set unexpected [expr {$failed - [llength $missed]}]
 
-foreach name $missed {
-    puts "known miss: $name"
-}
-foreach name $misses {
-    if {$name ni $missed} {
-        puts "listed miss passed or did not run: $name"
+    foreach name $missed {
+        puts "known miss: $name"
     }
-}
-puts "tests: $passed passed, $failcount failed ([llength $missed] listed in tests/misses), $skipped skipped"
 
-# A skipped test counts as a failure because no test may hide behind a constraint.
-if {$total == 0 || [llength $unexpected] || $skipped || $errors
-        || $failcount != [llength $failed] / 2} {
-    exit 1
+    # A listed miss that passed or did not run is printed but leaves the run
+    # green, because `-file NAME.test` runs only part of the suite.
+    foreach name $listed {
+        if {$name ni $missed} {
+            puts "listed miss passed or did not run: $name"
+        }
+    }
+
+    set label [file normalize $misses]
+    if {[string first $root/ $label] == 0} {
+        set label [string range $label [string length $root/] end]
+    }
+    puts "tests: $passed passed, $failed failed ([llength $missed] listed in $label,\
+        $unexpected unexpected), $skipped skipped, $errors file errors"
+
+    # A skipped test counts as a failure because no test may hide behind a constraint.
+    if {$total == 0 || $unexpected || $skipped || $errors} {
+        exit 1
+    }
+    exit 0
 }
-exit 0
