@@ -27,6 +27,11 @@ rings: $(RING_CELLS:%=build/gds/%.gds)
 	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds || exit 1; \
 	done
 
+# signoff runs even after failed tests, so every run prints both results
 test: all
-	tclsh tests/all.tcl
-	signoff run signoff/affc.toml
+	@status=0; \
+	echo "tclsh tests/all.tcl"; \
+	tclsh tests/all.tcl || status=1; \
+	echo "signoff run signoff/affc.toml"; \
+	signoff run signoff/affc.toml || status=1; \
+	exit $$status
