@@ -120,8 +120,12 @@ First review
      - One deck per corner, temperature and L with ``.temp``. Parsers fail
        on a missing figure and on any Error line. ``tests/all.tcl`` exits
        non-zero on a failed or skipped test.
-     - ``tests/all.tcl`` (exit status checked by ``make test``); step 2
-       (parser tests, characterisation at 125 C against 27 C)
+     - ``tests/driver.test`` (all.tcl exits non-zero on a failed, skipped
+       or erroring test file and when no test ran); ``tests/verdict.test``
+       (the CI verdict refuses a failed test, a skipped test and SIGNOFF
+       FAIL or ERROR); ``tests/caparray.test`` caparray-figures-1 to -4
+       (missing, garbled and empty figure, Error line); step 2 (result
+       parser, characterisation at 125 C against 27 C)
    * - R12
      - Halving the feedback-stage width moves the phase margin only 2.6
        deg, inside the prediction window.
