@@ -1,8 +1,13 @@
 import os
-import re
 import sys
+import traceback
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    print(f"rings: the klayout module is missing from {sys.executable}, "
+          f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
+    sys.exit(2)
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -13,106 +18,21 @@ GRID = 0.005  # um
 NEAR = 5.0  # um searched around a group for open tap
 
 TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
-GROUP_KEYS = ("kind", "w", "l", "nf", "units", "dummies")
-
-REAL = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-INTEGER = re.compile(r"[+-]?\d+$")
 
 
 class CheckError(Exception):
     pass
 
 
-# TCL LIST READER
-
-SPACE = " \t\n\r\v\f"
-ESCAPES = {"a": "\a", "b": "\b", "f": "\f", "n": "\n", "r": "\r", "t": "\t", "v": "\v"}
-
-
-def unescape(text):
-    out = []
-    index = 0
-    while index < len(text):
-        char = text[index]
-        if char != "\\" or index + 1 == len(text):
-            out.append(char)
-            index += 1
-            continue
-        following = text[index + 1]
-        index += 2
-        if following == "\n":
-            while index < len(text) and text[index] in " \t":
-                index += 1
-            out.append(" ")
-        else:
-            out.append(ESCAPES.get(following, following))
-    return "".join(out)
-
-
-def split_list(text):
-    items = []
-    index = 0
-    size = len(text)
-    while True:
-        while index < size and text[index] in SPACE:
-            index += 1
-        if index == size:
-            return items
-
-        char = text[index]
-        if char == "{":
-            depth = 1
-            start = index + 1
-            index += 1
-            while index < size and depth:
-                if text[index] == "\\":
-                    index += 1
-                elif text[index] == "{":
-                    depth += 1
-                elif text[index] == "}":
-                    depth -= 1
-                index += 1
-            if depth:
-                raise ValueError("unmatched open brace")
-            items.append(text[start:index - 1])
-        elif char == '"':
-            start = index + 1
-            index += 1
-            while index < size and text[index] != '"':
-                index += 2 if text[index] == "\\" else 1
-            if index >= size:
-                raise ValueError("unmatched open quote")
-            items.append(unescape(text[start:index]))
-            index += 1
-        elif char == "}":
-            raise ValueError("unmatched close brace")
-        else:
-            start = index
-            while index < size and text[index] not in SPACE:
-                index += 2 if text[index] == "\\" else 1
-            items.append(unescape(text[start:index]))
-            continue
-
-        if index < size and text[index] not in SPACE:
-            raise ValueError(f"list element followed by '{text[index]}' instead of space")
-
-
-def split_dict(text):
-    items = split_list(text)
-    if len(items) % 2:
-        raise ValueError(f"odd number of words ({len(items)}), a key has no value")
-    return dict(zip(items[0::2], items[1::2]))
-
-
-# DICT
+# GROUPS
 
 class Group:
-    def __init__(self, name, kind, width, length, fingers, units, dummies):
+    def __init__(self, name, kind, finger_width, length, expected):
         self.name = name
         self.kind = kind
-        self.finger_width = width / fingers
+        self.finger_width = finger_width
         self.length = length
-        self.expected = (sum(units.values()) + dummies) * fingers
+        self.expected = expected
         self.gates = []
 
     @property
@@ -123,68 +43,23 @@ class Group:
         return f"{self.finger_width:g} x {self.length:g} um"
 
 
-def number(path, name, key, text, pattern, positive=True):
-    if not pattern.match(text.strip()):
-        kind = "an integer" if pattern is INTEGER else "a number"
-        raise CheckError(f"{path}: group {name}: {key} is not {kind}: '{text}'")
-    value = float(text) if pattern is REAL else int(text)
-    if value < 0 or (positive and value == 0):
-        sign = "positive" if positive else "zero or more"
-        raise CheckError(f"{path}: group {name}: {key} must be {sign}, is {text.strip()}")
-    return value
-
-
-def read_group(path, name, body):
-    try:
-        fields = split_dict(body)
-    except ValueError as error:
-        raise CheckError(f"{path}: group {name}: not a Tcl dict: {error}")
-    for key in GROUP_KEYS:
-        if key not in fields:
-            raise CheckError(f"{path}: group {name}: key '{key}' missing")
-
-    kind = fields["kind"].strip()
-    if kind not in TAP_FOR:
-        raise CheckError(f"{path}: group {name}: kind must be nmos or pmos, is '{kind}'")
-
-    width = number(path, name, "w", fields["w"], REAL)
-    length = number(path, name, "l", fields["l"], REAL)
-    fingers = number(path, name, "nf", fields["nf"], INTEGER)
-    dummies = number(path, name, "dummies", fields["dummies"], INTEGER, positive=False)
-
-    try:
-        unit_fields = split_dict(fields["units"])
-    except ValueError as error:
-        raise CheckError(f"{path}: group {name}: units: not a Tcl dict: {error}")
-    if not unit_fields:
-        raise CheckError(f"{path}: group {name}: units is empty")
-    units = {unit: number(path, name, f"units {unit}", count, INTEGER)
-             for unit, count in unit_fields.items()}
-
-    return Group(name, kind, width, length, fingers, units, dummies)
-
-
-def read_groups(path):
-    try:
-        with open(path, encoding="utf-8") as channel:
-            text = channel.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"{path}: cannot read dict: {getattr(error, 'strerror', None) or error}")
-
-    try:
-        top = split_dict(text)
-    except ValueError as error:
-        raise CheckError(f"{path}: not a Tcl dict: {error}")
-    if "groups" not in top:
-        raise CheckError(f"{path}: key 'groups' missing")
-
-    try:
-        groups = split_dict(top["groups"])
-    except ValueError as error:
-        raise CheckError(f"{path}: groups: not a Tcl dict: {error}")
+# Lines from rings_groups.tcl: kind, finger width, length, gate count, name.
+def read_groups(lines):
+    groups = []
+    for number, line in enumerate(lines, 1):
+        line = line.rstrip("\n")
+        fields = line.split(" ", 4)
+        try:
+            kind, width, length, expected, name = fields
+            width, length, expected = float(width), float(length), int(expected)
+            if kind not in TAP_FOR or width <= 0 or length <= 0 or expected <= 0 or not name:
+                raise ValueError
+        except ValueError:
+            raise CheckError(f"garbled group line {number} from the dict reader: '{line}'")
+        groups.append(Group(name, kind, width, length, expected))
     if not groups:
-        raise CheckError(f"{path}: groups is empty")
-    return [read_group(path, name, body) for name, body in groups.items()]
+        raise CheckError("no groups from the dict reader")
+    return groups
 
 
 # LAYOUT
@@ -195,7 +70,7 @@ class Ring:
         self.hole = db.Region(hole)
 
 
-def read_layout(path):
+def read_layout(path, cell_name):
     if not os.path.isfile(path):
         raise CheckError(f"{path}: GDS not found")
     layout = db.Layout()
@@ -205,9 +80,15 @@ def read_layout(path):
         raise CheckError(f"{path}: cannot read GDS: {str(error).splitlines()[0]}")
 
     tops = layout.top_cells()
+    names = " ".join(sorted(cell.name for cell in tops)) or "none"
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise CheckError(f"{path}: no cell '{cell_name}' in the file (top cells: {names})")
+        return layout, cell
     if len(tops) != 1:
-        names = " ".join(cell.name for cell in tops) or "none"
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), expected exactly one")
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}), "
+                         f"name the one to check as the third argument")
     return layout, tops[0]
 
 
@@ -349,9 +230,9 @@ def judge_pool(pool, rings):
             for group in order}
 
 
-def check(dict_path, gds_path):
-    groups = read_groups(dict_path)
-    layout, top = read_layout(gds_path)
+def check(gds_path, cell_name, lines):
+    groups = read_groups(lines)
+    layout, top = read_layout(gds_path, cell_name)
     dbu = layout.dbu
 
     activ = flat_region(layout, top, ACTIV)
@@ -398,13 +279,17 @@ def check(dict_path, gds_path):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: checks/rings DICT GDS", file=sys.stderr)
+    if len(arguments) not in (1, 2):
+        print("usage: checks/rings DICT GDS [CELL]", file=sys.stderr)
         return 2
     try:
-        return check(*arguments)
+        return check(arguments[0], arguments[1] if len(arguments) == 2 else None, sys.stdin)
     except CheckError as error:
         print(f"rings: {error}", file=sys.stderr)
+        return 2
+    except Exception:
+        traceback.print_exc()
+        print("rings: the check crashed", file=sys.stderr)
         return 2
 
 

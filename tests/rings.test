@@ -17,10 +17,10 @@ proc layout {name} {
 }
 
 # Exit status, stdout and stderr of the check
-proc run_rings {dict gds} {
+proc run_rings {args} {
     set errfile [file join $::layouts rings.err]
     set status 0
-    if {[catch {exec $::check $dict $gds 2> $errfile} output options]} {
+    if {[catch {exec $::check {*}$args 2> $errfile} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return "exec failed: $output"
@@ -32,6 +32,27 @@ proc run_rings {dict gds} {
     set errors [read -nonewline $channel]
     close $channel
     return "exit $status\n$output\n$errors"
+}
+
+# The check run with one environment variable changed
+proc run_with {name value args} {
+    set saved [array get ::env $name]
+    set ::env($name) $value
+    try {
+        return [run_rings {*}$args]
+    } finally {
+        unset ::env($name)
+        array set ::env $saved
+    }
+}
+
+proc script {name text} {
+    set path [file join $::layouts $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    file attributes $path -permissions 0755
+    return $path
 }
 
 # LAYOUTS
@@ -96,19 +117,27 @@ test rings-unequal-reversed {the same groups listed the other way round} -body {
     run_rings [case unequal_reversed] [layout same_uneven]
 } -match regexp -result {^exit 0\nsmall: closed ptap ring around 4 gates, .*\nlarge: closed ptap ring around 8 gates, .*\n$}
 
+test rings-cell-named {the named one of two top cells is checked} -body {
+    run_rings [case nmos] [layout two_tops] first
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
 # RINGS WRONG
+
+test rings-cell-named-other {the other top cell holds none of the gates} -body {
+    run_rings [case nmos] [layout two_tops] second
+} -match regexp -result {^exit 1\n\nrings: pair: too few gates: 0 nmos gates of 5 x 1 um found, 12 expected$}
 
 test rings-missing {no ring around the group fails} -body {
     run_rings [case nmos] [layout nmos_bare]
-} -match regexp -result {^exit [1-9]\n.*rings: pair: ring missing}
+} -match regexp -result {^exit 1\n.*rings: pair: ring missing}
 
 test rings-gap {a ring with a gap of one grid step is open} -body {
     run_rings [case nmos] [layout nmos_gap]
-} -match regexp -result {^exit [1-9]\n.*rings: pair: ring open}
+} -match regexp -result {^exit 1\n.*rings: pair: ring open}
 
 test rings-wrong-kind {an ntap ring around an nmos group fails} -body {
     run_rings [case nmos] [layout nmos_ntap]
-} -match regexp -result {^exit [1-9]\n.*rings: pair: wrong ring kind: ntap ring}
+} -match regexp -result {^exit 1\n.*rings: pair: wrong ring kind: ntap ring}
 
 test rings-other-group-alpha {a ring around alpha does not ring beta} -body {
     run_rings [case two] [layout two_alpha]
@@ -120,11 +149,11 @@ test rings-other-group-beta {a ring around beta does not ring alpha} -body {
 
 test rings-split {a ring around one of the two rows of the pair fails} -body {
     run_rings [case nmos] [layout nmos_split]
-} -match regexp -result {^exit [1-9]\n.*rings: pair: ring incomplete: .* 6 of its 12 gates}
+} -match regexp -result {^exit 1\n.*rings: pair: ring incomplete: .* 6 of its 12 gates}
 
 test rings-too-few {fewer gates of the group's size than the dict asks fail} -body {
     run_rings [case nmos] [layout nmos_few]
-} -match regexp -result {^exit [1-9]\n.*rings: pair: too few gates: 10 .* 12 expected}
+} -match regexp -result {^exit 1\n.*rings: pair: too few gates: 10 .* 12 expected}
 
 test rings-same-one {of two groups of one size only one is ringed} -body {
     run_rings [case same] [layout same_one]
@@ -138,39 +167,76 @@ test rings-same-uneven {rings of 4 and 8 gates hold no two whole groups of 6} -b
 
 test rings-gds-missing {a missing GDS fails} -body {
     run_rings [case nmos] [layout absent]
-} -match regexp -result {^exit [1-9]\n.*absent\.gds: GDS not found}
+} -match regexp -result {^exit 2\n.*absent\.gds: GDS not found}
 
 test rings-gds-unreadable {a file that is no GDS fails} -body {
     run_rings [case nmos] [layout not_gds]
-} -match regexp -result {^exit [1-9]\n.*not_gds\.gds: cannot read GDS}
+} -match regexp -result {^exit 2\n.*not_gds\.gds: cannot read GDS}
 
-test rings-gds-two-tops {a GDS with two top cells fails} -body {
+test rings-gds-two-tops {a GDS with two top cells fails and names them} -body {
     run_rings [case nmos] [layout two_tops]
-} -match regexp -result {^exit [1-9]\n.*two_tops\.gds: 2 top cells}
+} -match regexp -result {^exit 2\n\nrings: .*two_tops\.gds: 2 top cells \(first second\), name the one}
 
 test rings-dict-missing {a missing dict fails} -body {
     run_rings [case absent] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*absent\.dict: cannot read dict}
+} -match regexp -result {^exit 2\n.*absent\.dict: cannot read dict}
 
 test rings-dict-unbalanced {a dict with unbalanced braces fails} -body {
     run_rings [case unbalanced] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*unbalanced\.dict: not a Tcl dict: unmatched open brace}
+} -match regexp -result {^exit 2\n\nrings: .*unbalanced\.dict: not a Tcl dict: unmatched open brace .*line 7 .*'units \{M1 4 M2 4'$}
 
 test rings-dict-nonnumeric {a non-numeric width fails} -body {
     run_rings [case nonnumeric] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*nonnumeric\.dict: group pair: w is not a number}
+} -match regexp -result {^exit 2\n.*nonnumeric\.dict: group pair: w is not a number}
 
 test rings-dict-unknown-kind {an unknown device kind fails} -body {
     run_rings [case unknown_kind] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*unknown_kind\.dict: group pair: kind must be nmos or pmos}
+} -match regexp -result {^exit 2\n.*unknown_kind\.dict: group pair: kind must be nmos or pmos}
 
 test rings-dict-zero-count {a unit count of zero fails} -body {
     run_rings [case zero_count] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*zero_count\.dict: group pair: units M2 must be positive}
+} -match regexp -result {^exit 2\n.*zero_count\.dict: group pair: units M2 must be positive}
 
 test rings-dict-missing-key {a group without a gate length fails} -body {
     run_rings [case missing_key] [layout nmos_ring]
-} -match regexp -result {^exit [1-9]\n.*missing_key\.dict: group pair: key 'l' missing}
+} -match regexp -result {^exit 2\n.*missing_key\.dict: group pair: key 'l' missing}
+
+test rings-cell-absent {a named cell that is not in the GDS fails} -body {
+    run_rings [case nmos] [layout two_tops] absent
+} -match regexp -result {^exit 2\n\nrings: .*two_tops\.gds: no cell 'absent' in the file \(top cells: first second\)$}
+
+test rings-usage-short {one argument is a usage error} -body {
+    run_rings [case nmos]
+} -result "exit 2\n\nusage: checks/rings DICT GDS \[CELL\]"
+
+test rings-usage-long {four arguments are a usage error} -body {
+    run_rings [case nmos] [layout two_tops] first second
+} -result "exit 2\n\nusage: checks/rings DICT GDS \[CELL\]"
+
+test rings-dict-duplicate {a group that gives w twice fails} -body {
+    run_rings [case duplicate] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: .*duplicate\.dict: group pair: key 'w' appears twice$}
+
+test rings-groups-garbled {a garbled group line from the dict reader fails} -body {
+    set status [catch {exec $python [file join $root checks rings.py] [layout nmos_ring] \
+        << "nmos five 1.0 12 pair\n"} output options]
+    list $status [lindex [dict get $options -errorcode] 2] $output
+} -match regexp -result {^1 2 \{rings: garbled group line 1 from the dict reader: 'nmos five 1.0 12 pair'\}$}
+
+test rings-no-klayout {a python without the klayout module fails in one line} -body {
+    set bare [script python_bare "#!/bin/bash\nexec [auto_execok $python] -S \"\$@\"\n"]
+    run_with PYTHON_EXE $bare [case nmos] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: the klayout module is missing from \S+, set PYTHON_EXE to a python that imports klayout\.db$}
+
+test rings-no-python {a python that is not there fails} -body {
+    run_with PYTHON_EXE [file join $layouts absent_python] [case nmos] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: python '.*absent_python' not found, set PYTHON_EXE to a python with the klayout module$}
+
+test rings-no-tclsh {a PATH without tclsh fails} -body {
+    set empty [file join $layouts empty_path]
+    file mkdir $empty
+    run_with PATH $empty [case nmos] [layout nmos_ring]
+} -result "exit 2\n\nrings: tclsh not found on PATH"
 
 # PAIR LAYOUT
 
