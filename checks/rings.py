@@ -11,13 +11,18 @@ except ImportError:
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+EDGESEAL = (39, 0)
 
 GRID = 0.005  # um
-NEAR = 5.0  # um searched around a group for open tap
+NEAR = 5.0  # um searched around a group for stray tap
+BRIDGE = 1.0  # um, widest gap that makes a tap an open ring rather than no ring
 
 TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
+SIDES = ("left", "right", "bottom", "top")
 
 
 class CheckError(Exception):
@@ -33,7 +38,6 @@ class Group:
         self.finger_width = finger_width
         self.length = length
         self.expected = expected
-        self.gates = []
 
     @property
     def tap(self):
@@ -64,12 +68,6 @@ def read_groups(lines):
 
 # LAYOUT
 
-class Ring:
-    def __init__(self, tap, hole):
-        self.tap = tap
-        self.hole = db.Region(hole)
-
-
 def read_layout(path, cell_name):
     if not os.path.isfile(path):
         raise CheckError(f"{path}: GDS not found")
@@ -92,29 +90,108 @@ def read_layout(path, cell_name):
     return layout, tops[0]
 
 
-def flat_region(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index)).merged()
+class Ring:
+    def __init__(self, tap, band, hole):
+        self.tap = tap
+        self.band = db.Region(band)
+        self.hole = db.Region(hole)
+        self.hole_box = hole.bbox()
+        self.area = hole.area()
 
 
-def find_rings(tap, kind):
+def holes_of(region, kind):
     rings = []
-    for polygon in tap.each():
+    for polygon in region.each():
+        band = polygon.dup()
         for hole in range(polygon.holes()):
-            rings.append(Ring(kind, db.Polygon(list(polygon.each_point_hole(hole)))))
+            rings.append(Ring(kind, band, db.Polygon(list(polygon.each_point_hole(hole)))))
     return rings
 
 
-def matches(box, group, dbu):
-    across = box.width() * dbu
-    along = box.height() * dbu
-    tolerance = GRID + 1e-6
-    for width, length in ((along, across), (across, along)):
-        if abs(width - group.finger_width) <= tolerance and abs(length - group.length) <= tolerance:
-            return True
-    return False
+class Scene:
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+
+        def flat(layer):
+            index = layout.find_layer(*layer)
+            if index is None:
+                return db.Region()
+            return db.Region(top.begin_shapes_rec(index)).merged()
+
+        # The kit's seal ring is Activ, pSD, Cont and metal under EdgeSeal,
+        # so EdgeSeal is cut from Activ as the kit's LVS deck does.
+        activ = flat(ACTIV) - flat(EDGESEAL)
+        gatpoly = flat(GATPOLY)
+        psd = flat(PSD)
+        self.nwell = flat(NWELL)
+        self.cont = flat(CONT)
+        self.metal1 = flat(METAL1)
+
+        gates = activ & gatpoly
+        self.gates = {"nmos": gates.outside(self.nwell), "pmos": gates.inside(self.nwell)}
+        self.device_activ = activ.interacting(gates)
+
+        # Taps as in the kit's LVS deck
+        self.taps = {"ptap": ((activ & psd) - self.nwell) - gatpoly,
+                     "ntap": ((activ & self.nwell) - psd) - gatpoly}
+        self.rings = {kind: holes_of(tap, kind) for kind, tap in self.taps.items()}
+
+        half = round(BRIDGE / 2 / self.dbu)
+        self.bridged = {}
+        for kind, tap in self.taps.items():
+            closed = tap.sized(half).sized(-half)
+            self.bridged[kind] = (holes_of(closed, kind), closed - tap)
+
+    def um(self, point):
+        return f"({point.x * self.dbu:g}, {point.y * self.dbu:g})"
+
+    def gates_of(self, group):
+        found = []
+        tolerance = GRID + 1e-6
+        for polygon in self.gates[group.kind].each():
+            if not polygon.is_box():
+                continue
+            box = polygon.bbox()
+            across = box.width() * self.dbu
+            along = box.height() * self.dbu
+            for width, length in ((along, across), (across, along)):
+                if (abs(width - group.finger_width) <= tolerance
+                        and abs(length - group.length) <= tolerance):
+                    found.append(polygon)
+                    break
+        return found
+
+    # A ring ties its bulk only through contacts that lie wholly on the tap
+    # under Metal1, and each side of the ring (the tap beside the hole, corners
+    # left out) must carry one, so no side of the ring is left floating.
+    def contact_fault(self, ring):
+        held = self.cont.inside(ring.band).inside(self.metal1)
+        if held.is_empty():
+            return "ring not contacted", "has no Cont under Metal1"
+        hole = ring.hole_box
+        outer = ring.band.bbox()
+        strips = {"left": db.Box(outer.left, hole.bottom, hole.left, hole.top),
+                  "right": db.Box(hole.right, hole.bottom, outer.right, hole.top),
+                  "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+                  "top": db.Box(hole.left, hole.top, hole.right, outer.top)}
+        bare = [side for side in SIDES if (held & db.Region(strips[side])).is_empty()]
+        if bare:
+            return (f"ring not contacted on its {' and '.join(bare)} side{'s' if len(bare) > 1 else ''}",
+                    "has no Cont under Metal1 there")
+        return None
+
+    def fault(self, ring, gates):
+        merged = self.device_activ.interacting(ring.band)
+        if not merged.is_empty():
+            return ("ring merges with device diffusion",
+                    f"shares its Activ with the transistors at {self.um(merged.bbox().center())}")
+        if ring.tap == "ntap":
+            wells = self.nwell.interacting(ring.band)
+            apart = gates.not_inside(wells)
+            if not apart.is_empty():
+                return ("ring not in the devices' NWell",
+                        f"sits in an NWell of its own, apart from the NWell of {apart.count()} gates")
+        return self.contact_fault(ring)
 
 
 def gate_region(polygons):
@@ -126,64 +203,19 @@ def gate_region(polygons):
 
 
 def enclosed(region, ring):
-    return region.inside(ring.hole).count()
+    return region.inside(ring.hole)
 
 
-# CHECK
-
-def judge(group, others, rings, taps, dbu):
-    found = len(group.gates)
-    what = f"{group.kind} gates of {group.size_text()}"
-    if found < group.expected:
-        return False, f"too few gates: {found} {what} found, {group.expected} expected"
-
-    gates = gate_region(group.gates)
-    own = [ring for ring in rings if ring.tap == group.tap]
-    foreign = [ring for ring in rings if ring.tap != group.tap]
-    for ring in own:
-        if enclosed(gates, ring) == found:
-            extra = "" if found == group.expected else f" ({group.expected} expected)"
-            return True, f"closed {group.tap} ring around {found} gates{extra}"
-
-    best = max((enclosed(gates, ring) for ring in own), default=0)
-    if best:
-        return False, f"ring incomplete: the best closed {group.tap} ring holds {best} of its {found} gates"
-
-    for ring in foreign:
-        if enclosed(gates, ring) == found:
-            return False, (f"wrong ring kind: {ring.tap} ring around its {found} gates, "
-                           f"{group.kind} needs {group.tap}")
-
-    frame = gates.bbox()
-    near = taps[group.tap].interacting(db.Region(frame.enlarged(int(round(NEAR / dbu)))))
-    if not near.is_empty() and frame.inside(near.bbox()):
-        return False, (f"ring open: {group.tap} surrounds its {found} gates but does not close "
-                       f"(no hole), look for a gap")
-
-    holders = []
-    for ring in own:
-        for other in others:
-            if other.gates and enclosed(gate_region(other.gates), ring) and other.name not in holders:
-                holders.append(other.name)
-    if holders:
-        return False, (f"ring around another group only: the closed {group.tap} ring holds "
-                       f"group {', '.join(holders)}, none of the {found} gates of {group.name}")
-
-    if not near.is_empty():
-        return False, f"ring missing: {group.tap} lies near its {found} gates but does not surround them"
-    return False, f"ring missing: no {group.tap} around its {found} gates"
-
-
-def innermost_counts(gates, rings):
+def innermost(gates, rings):
     counts = [0] * len(rings)
-    loose = 0
+    loose = []
     for gate in gates:
         single = gate_region([gate])
-        holders = [index for index, ring in enumerate(rings) if enclosed(single, ring)]
+        holders = [index for index, ring in enumerate(rings) if not enclosed(single, ring).is_empty()]
         if holders:
-            counts[min(holders, key=lambda index: rings[index].hole.area())] += 1
+            counts[min(holders, key=lambda index: rings[index].area)] += 1
         else:
-            loose += 1
+            loose.append(gate)
     return counts, loose
 
 
@@ -200,59 +232,120 @@ def fit(groups, room):
     return None
 
 
-# Groups of one kind and size can't be told apart by their gates, so their
-# gates are pooled and every group must fit whole into one ring.
-def judge_pool(pool, rings):
+# CHECK
+
+# Groups of one kind and size can't be told apart by their gates, so they are
+# judged as a pool: every group must fit whole into one closed, sound ring.
+# Gates of the size left over are taken as unlisted devices and not judged.
+def judge(pool, groups, scene):
     first = pool[0]
-    found = len(first.gates)
+    tap = first.tap
+    gates = scene.gates_of(first)
+    found = len(gates)
     expected = sum(group.expected for group in pool)
-    shared = (f"{first.kind} gates of {first.size_text()} shared by groups "
-              f"{', '.join(group.name for group in pool)}")
+    single = len(pool) == 1
+    if single:
+        what = f"its {expected} gates"
+    else:
+        what = (f"the {found} {first.kind} gates of {first.size_text()} shared by groups "
+                f"{', '.join(group.name for group in pool)}")
+
+    def share(count):
+        return what if single and count == expected else f"{count} of {what}"
 
     def everyone(message):
         return {group.name: (False, message) for group in pool}
 
     if found < expected:
-        return everyone(f"too few gates: {found} {shared}, {expected} expected")
-    own = [ring for ring in rings if ring.tap == first.tap]
-    counts, loose = innermost_counts(first.gates, own)
-    if loose:
-        return everyone(f"ring missing or open: {loose} of the {found} {shared} "
-                        f"lie in no closed {first.tap} ring")
+        if single:
+            return everyone(f"too few gates: {found} {first.kind} gates of {first.size_text()} "
+                            f"found, {expected} expected")
+        return everyone(f"too few gates: {what}, {expected} expected")
+
+    # Sound rings
+    sound = []
+    faults = []
+    everything = gate_region(gates)
+    for ring in scene.rings[tap]:
+        inside = enclosed(everything, ring)
+        fault = scene.fault(ring, inside) if not inside.is_empty() else None
+        if fault:
+            faults.append((ring, inside.count(), fault))
+        else:
+            sound.append(ring)
+    counts, loose = innermost(gates, sound)
     order = sorted(pool, key=lambda group: -group.expected)
     places = fit(order, list(counts))
-    if places is None:
-        held = ", ".join(str(count) for count in sorted(counts, reverse=True) if count)
-        return everyone(f"ring incomplete: closed {first.tap} rings hold {held} of the {found} "
-                        f"{shared}, which does not split into whole groups")
-    return {group.name: (True, f"closed {first.tap} ring around {group.expected} gates, "
-                               f"pooled with the other {shared}")
-            for group in order}
+    if places is not None:
+        results = {}
+        for group, place in zip(order, places):
+            if single:
+                extra = "" if counts[place] == expected else f" ({expected} expected)"
+                results[group.name] = (True, f"closed {tap} ring around {counts[place]} gates{extra}")
+            else:
+                results[group.name] = (True, f"closed {tap} ring around {group.expected} gates, "
+                                             f"pooled with {what}")
+        return results
+
+    # Faulty rings around loose gates
+    stray = gate_region(loose)
+    holding = [(enclosed(stray, ring).count(), -ring.area, count, fault)
+               for ring, count, fault in faults]
+    holding = [entry for entry in holding if entry[0]]
+    if holding:
+        _, _, count, (reason, detail) = max(holding)
+        return everyone(f"{reason}: the {tap} ring around {share(count)} {detail}")
+
+    # Enough loose gates for the whole group read as an unringed group.
+    held = sorted((count for count in counts if count), reverse=True)
+    if held and single and len(loose) < expected:
+        return everyone(f"ring incomplete: the best closed {tap} ring holds {held[0]} of {what}")
+    if held and not loose:
+        return everyone(f"ring incomplete: closed {tap} rings hold "
+                        f"{', '.join(str(count) for count in held)} of {what}, "
+                        f"which does not split into whole groups")
+
+    # Closed rings of the other kind
+    if single:
+        other = "ntap" if tap == "ptap" else "ptap"
+        for ring in scene.rings[other]:
+            if enclosed(everything, ring).count() >= expected:
+                return everyone(f"wrong ring kind: {other} ring around {what}, "
+                                f"{first.kind} needs {tap}")
+
+    # Open rings: closed once gaps up to BRIDGE are bridged
+    bridged, fill = scene.bridged[tap]
+    bridged_counts, _ = innermost(loose, bridged)
+    if bridged_counts and max(bridged_counts) >= min(group.expected for group in pool):
+        best = max(range(len(bridged)), key=lambda index: bridged_counts[index])
+        gaps = fill & bridged[best].band
+        return everyone(f"ring open: the {tap} around {share(bridged_counts[best])} "
+                        f"closes only across a gap of at most {BRIDGE:g} um "
+                        f"at {scene.um(gaps.bbox().center())}")
+
+    # No ring
+    stray_count = f"{len(loose)} of {what} lie in no closed {tap} ring"
+    if not single:
+        return everyone(f"ring missing: {stray_count}")
+    holders = []
+    for ring in sound:
+        for group in groups:
+            if group.kind == first.kind and group is not first and group.name not in holders:
+                if not enclosed(gate_region(scene.gates_of(group)), ring).is_empty():
+                    holders.append(group.name)
+    if holders:
+        return everyone(f"ring missing: none of {what} lie in a closed {tap} ring "
+                        f"(the closed {tap} rings hold group {', '.join(holders)})")
+    frame = stray.bbox().enlarged(round(NEAR / scene.dbu))
+    if not scene.taps[tap].interacting(db.Region(frame)).is_empty():
+        return everyone(f"ring missing: {tap} lies near {what} but does not surround them")
+    return everyone(f"ring missing: no {tap} around {what}")
 
 
 def check(gds_path, cell_name, lines):
     groups = read_groups(lines)
     layout, top = read_layout(gds_path, cell_name)
-    dbu = layout.dbu
-
-    activ = flat_region(layout, top, ACTIV)
-    gatpoly = flat_region(layout, top, GATPOLY)
-    psd = flat_region(layout, top, PSD)
-    nwell = flat_region(layout, top, NWELL)
-
-    # Gates by kind
-    gates = activ & gatpoly
-    gates_by_kind = {"nmos": gates.outside(nwell), "pmos": gates.inside(nwell)}
-
-    # Taps as in the kit's LVS deck
-    taps = {"ptap": ((activ & psd) - nwell) - gatpoly,
-            "ntap": ((activ & nwell) - psd) - gatpoly}
-    rings = find_rings(taps["ptap"], "ptap") + find_rings(taps["ntap"], "ntap")
-
-    for group in groups:
-        for polygon in gates_by_kind[group.kind].each():
-            if polygon.is_box() and matches(polygon.bbox(), group, dbu):
-                group.gates.append(polygon)
+    scene = Scene(layout, top)
 
     pools = {}
     for group in groups:
@@ -260,12 +353,7 @@ def check(gds_path, cell_name, lines):
         pools.setdefault(key, []).append(group)
     results = {}
     for pool in pools.values():
-        if len(pool) > 1:
-            results.update(judge_pool(pool, rings))
-            continue
-        group = pool[0]
-        others = [other for other in groups if other is not group]
-        results[group.name] = judge(group, others, rings, taps, dbu)
+        results.update(judge(pool, groups, scene))
 
     failed = 0
     for group in groups:

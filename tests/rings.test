@@ -63,7 +63,7 @@ test rings-layouts {the generator writes every test layout} -body {
     }
     exec $python [file join $cases make_layouts.py] $layouts
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
-} -result {nmos_bare nmos_few nmos_gap nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_together same_uneven two_alpha two_beta two_both two_tops}
+} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
 
 test rings-kit-layout {Magic draws kit devices with their own guard rings} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -81,6 +81,10 @@ test rings-kit-layout {Magic draws kit devices with their own guard rings} -body
 
 # RINGS FOUND
 
+test rings-kit-guard {the guard rings of the kit's own generators are found} -body {
+    run_rings [case kit] [layout kit_devices]
+} -match regexp -result {^exit 0\ninput: closed ptap ring around 1 gates\nmirror: closed ntap ring around 2 gates\n$}
+
 test rings-present {a closed ptap ring around the nmos pair passes} -body {
     run_rings [case nmos] [layout nmos_ring]
 } -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
@@ -92,10 +96,6 @@ test rings-pmos-present {a pmos group inside an ntap ring passes} -body {
 test rings-two-present {two groups each in its own ring pass} -body {
     run_rings [case two] [layout two_both]
 } -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\nbeta: closed ptap ring around 6 gates\n$}
-
-test rings-kit-guard {the guard rings of the kit's own generators are found} -body {
-    run_rings [case kit] [layout kit_devices]
-} -match regexp -result {^exit 0\ninput: closed ptap ring around 1 gates\nmirror: closed ntap ring around 2 gates\n$}
 
 test rings-same-apart {two groups of one size, each in its own ring, pass} -body {
     run_rings [case same] [layout same_apart]
@@ -117,23 +117,59 @@ test rings-unequal-reversed {the same groups listed the other way round} -body {
     run_rings [case unequal_reversed] [layout same_uneven]
 } -match regexp -result {^exit 0\nsmall: closed ptap ring around 4 gates, .*\nlarge: closed ptap ring around 8 gates, .*\n$}
 
+test rings-unlisted-twin {a ringed group passes beside an unringed, unlisted group of its size} -body {
+    run_rings [case alpha] [layout same_one]
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\n$}
+
+test rings-unlisted-twin-reversed {the same with the ringed group placed above the other} -body {
+    run_rings [case alpha] [layout same_one_upper]
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\n$}
+
+test rings-unlisted-twin-inside {an unlisted group of the size inside the ring is counted} -body {
+    run_rings [case alpha] [layout same_together]
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 12 gates \(6 expected\)\n$}
+
+test rings-contact-flush {contacts flush with the outer edge of the tap pass} -body {
+    run_rings [case nmos] [layout contact_flush]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-nested-inner-bare {an uncontacted inner ring inside a sound one passes} -body {
+    run_rings [case nmos] [layout nested_inner_bare]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-nested-outer-bare {a sound inner ring inside an uncontacted one passes} -body {
+    run_rings [case nmos] [layout nested_outer_bare]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-merge-apart {a tap one grid step from the device Activ passes} -body {
+    run_rings [case nmos] [layout merge_apart]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-well-joined {an ntap ring whose NWell touches the devices' NWell passes} -body {
+    run_rings [case pmos] [layout well_joined]
+} -match regexp -result {^exit 0\nload: closed ntap ring around 12 gates\n$}
+
+test rings-seal-ringed {a group with its own ring inside the seal ring passes} -body {
+    run_rings [case nmos] [layout seal_ringed]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-seal-unmarked {the seal ring's shapes without EdgeSeal count as a ring} -body {
+    run_rings [case nmos] [layout seal_unmarked]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
 test rings-cell-named {the named one of two top cells is checked} -body {
     run_rings [case nmos] [layout two_tops] first
 } -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
 
 # RINGS WRONG
 
-test rings-cell-named-other {the other top cell holds none of the gates} -body {
-    run_rings [case nmos] [layout two_tops] second
-} -match regexp -result {^exit 1\n\nrings: pair: too few gates: 0 nmos gates of 5 x 1 um found, 12 expected$}
-
 test rings-missing {no ring around the group fails} -body {
     run_rings [case nmos] [layout nmos_bare]
-} -match regexp -result {^exit 1\n.*rings: pair: ring missing}
+} -match regexp -result {^exit 1\n\nrings: pair: ring missing: no ptap around its 12 gates$}
 
 test rings-gap {a ring with a gap of one grid step is open} -body {
     run_rings [case nmos] [layout nmos_gap]
-} -match regexp -result {^exit 1\n.*rings: pair: ring open}
+} -match regexp -result {^exit 1\n\nrings: pair: ring open: the ptap around its 12 gates closes only across a gap of at most 1 um at \(6\.002, -1\.48\)$}
 
 test rings-wrong-kind {an ntap ring around an nmos group fails} -body {
     run_rings [case nmos] [layout nmos_ntap]
@@ -141,11 +177,11 @@ test rings-wrong-kind {an ntap ring around an nmos group fails} -body {
 
 test rings-other-group-alpha {a ring around alpha does not ring beta} -body {
     run_rings [case two] [layout two_alpha]
-} -match regexp -result {^exit [1-9]\nalpha: closed ptap ring around 6 gates\n.*rings: beta: ring around another group only: .* alpha}
+} -match regexp -result {^exit 1\nalpha: closed ptap ring around 6 gates\nrings: beta: ring missing: none of its 6 gates .* hold group alpha\)$}
 
 test rings-other-group-beta {a ring around beta does not ring alpha} -body {
     run_rings [case two] [layout two_beta]
-} -match regexp -result {^exit [1-9]\nbeta: closed ptap ring around 6 gates\n.*rings: alpha: ring around another group only: .* beta}
+} -match regexp -result {^exit 1\nbeta: closed ptap ring around 6 gates\nrings: alpha: ring missing: none of its 6 gates .* hold group beta\)$}
 
 test rings-split {a ring around one of the two rows of the pair fails} -body {
     run_rings [case nmos] [layout nmos_split]
@@ -157,11 +193,83 @@ test rings-too-few {fewer gates of the group's size than the dict asks fail} -bo
 
 test rings-same-one {of two groups of one size only one is ringed} -body {
     run_rings [case same] [layout same_one]
-} -match regexp -result {^exit [1-9]\n\nrings: gamma: ring missing or open: 6 of the 12 .* gamma, delta .*\nrings: delta: ring missing or open}
+} -match regexp -result {^exit 1\n\nrings: gamma: ring missing: 6 of the 12 .* gamma, delta lie in no closed ptap ring\nrings: delta: ring missing: }
 
 test rings-same-uneven {rings of 4 and 8 gates hold no two whole groups of 6} -body {
     run_rings [case same] [layout same_uneven]
-} -match regexp -result {^exit [1-9]\n\nrings: gamma: ring incomplete: closed ptap rings hold 8, 4 of the 12 }
+} -match regexp -result {^exit 1\n\nrings: gamma: ring incomplete: closed ptap rings hold 8, 4 of the 12 }
+
+test rings-gap-bridged {a gap of exactly 1 um is an open ring} -body {
+    run_rings [case nmos] [layout nmos_gap_bridged]
+} -match regexp -result {^exit 1\n\nrings: pair: ring open: the ptap around its 12 gates closes only across a gap of at most 1 um at \(6\.5, -1\.48\)$}
+
+test rings-gap-wide {a gap one grid step over 1 um leaves no ring} -body {
+    run_rings [case nmos] [layout nmos_gap_wide]
+} -match regexp -result {^exit 1\n\nrings: pair: ring missing: ptap lies near its 12 gates but does not surround them$}
+
+test rings-flanked {a bare group between ringed neighbours has its ring missing, not open} -body {
+    run_rings [case two] [layout two_flanked]
+} -match regexp -result {^exit 1\nalpha: closed ptap ring around 6 gates\nrings: beta: ring missing: none of its 6 gates lie in a closed ptap ring \(the closed ptap rings hold group alpha\)$}
+
+test rings-twin-small-ringed {a bare group beside a smaller ringed group of its size has its ring missing} -body {
+    run_rings [case alpha] [layout twin_small_ringed]
+} -match regexp -result {^exit 1\n\nrings: alpha: ring missing: }
+
+test rings-tap-bare {a closed Activ and pSD ring without Cont or Metal1 fails} -body {
+    run_rings [case nmos] [layout tap_bare]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted: the ptap ring around its 12 gates has no Cont under Metal1$}
+
+test rings-tap-no-metal {contacts on the tap without Metal1 fail} -body {
+    run_rings [case nmos] [layout tap_no_metal]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted: the ptap ring around its 12 gates has no Cont under Metal1$}
+
+test rings-tap-no-left {a ring without contacts on its left side fails} -body {
+    run_rings [case nmos] [layout tap_no_left]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted on its left side: the ptap ring around its 12 gates has no Cont under Metal1 there$}
+
+test rings-tap-no-top {a ring without contacts on its top side fails} -body {
+    run_rings [case nmos] [layout tap_no_top]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted on its top side: }
+
+test rings-contact-out {left contacts one grid step past the tap's outer edge do not count} -body {
+    run_rings [case nmos] [layout contact_out]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted on its left side: }
+
+test rings-metal-short {left contacts with Metal1 one grid step short of their edge do not count} -body {
+    run_rings [case nmos] [layout metal_short]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted on its left side: }
+
+test rings-nested-faults {of two faulty nested rings the inner one is reported} -body {
+    run_rings [case nmos] [layout nested_faults]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted: }
+
+test rings-nested-faults-reversed {the same with the faults swapped} -body {
+    run_rings [case nmos] [layout nested_faults_reversed]
+} -match regexp -result {^exit 1\n\nrings: pair: ring not contacted on its left side: }
+
+test rings-merge-over {a tap drawn over the device Activ fails} -body {
+    run_rings [case nmos] [layout merge_over]
+} -match regexp -result {^exit 1\n\nrings: pair: ring merges with device diffusion: the ptap ring around its 12 gates shares its Activ with the transistors at }
+
+test rings-merge-touch {a tap touching the device Activ fails} -body {
+    run_rings [case nmos] [layout merge_touch]
+} -match regexp -result {^exit 1\n\nrings: pair: ring merges with device diffusion: }
+
+test rings-well-step {an ntap ring whose NWell is one grid step from the devices' NWell fails} -body {
+    run_rings [case pmos] [layout well_step]
+} -match regexp -result {^exit 1\n\nrings: load: ring not in the devices' NWell: the ntap ring around its 12 gates sits in an NWell of its own, apart from the NWell of 12 gates$}
+
+test rings-well-apart {an ntap ring in its own NWell well away from the devices fails} -body {
+    run_rings [case pmos] [layout well_apart]
+} -match regexp -result {^exit 1\n\nrings: load: ring not in the devices' NWell: }
+
+test rings-seal-bare {the seal ring is no guard ring for a group inside it} -body {
+    run_rings [case nmos] [layout seal_bare]
+} -match regexp -result {^exit 1\n\nrings: pair: ring missing: no ptap around its 12 gates$}
+
+test rings-cell-named-other {the other top cell holds none of the gates} -body {
+    run_rings [case nmos] [layout two_tops] second
+} -match regexp -result {^exit 1\n\nrings: pair: too few gates: 0 nmos gates of 5 x 1 um found, 12 expected$}
 
 # INPUTS
 
