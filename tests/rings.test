@@ -65,7 +65,7 @@ test rings-layouts {the generator writes every test layout} -body {
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
 } -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
 
-test rings-kit-layout {Magic draws kit devices with their own guard rings} -body {
+test rings-kit-layout {Magic draws kit devices whose own guard rings the check finds} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set here [pwd]
     cd $layouts
@@ -76,14 +76,10 @@ test rings-kit-layout {Magic draws kit devices with their own guard rings} -body
     } finally {
         cd $here
     }
-    file size [layout kit_devices]
-} -match regexp -result {^[1-9][0-9]*$}
-
-# RINGS FOUND
-
-test rings-kit-guard {the guard rings of the kit's own generators are found} -body {
     run_rings [case kit] [layout kit_devices]
 } -match regexp -result {^exit 0\ninput: closed ptap ring around 1 gates\nmirror: closed ntap ring around 2 gates\n$}
+
+# RINGS FOUND
 
 test rings-present {a closed ptap ring around the nmos pair passes} -body {
     run_rings [case nmos] [layout nmos_ring]
