@@ -63,7 +63,7 @@ test rings-layouts {the generator writes every test layout} -body {
     }
     exec $python [file join $cases make_layouts.py] $layouts
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
-} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
+} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_one_open same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
 
 test rings-kit-layout {Magic draws kit devices whose own guard rings the check finds} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -190,6 +190,10 @@ test rings-too-few {fewer gates of the group's size than the dict asks fail} -bo
 test rings-same-one {of two groups of one size only one is ringed} -body {
     run_rings [case same] [layout same_one]
 } -match regexp -result {^exit 1\n\nrings: gamma: ring missing: 6 of the 12 .* gamma, delta lie in no closed ptap ring\nrings: delta: ring missing: }
+
+test rings-same-one-open {of two groups of one size one has a ring with a gap} -body {
+    run_rings [case same] [layout same_one_open]
+} -match regexp -result {^exit 1\n\nrings: gamma: ring open: the ptap around 6 of the 12 .* gamma, delta closes only across a gap of at most 1 um at .*\nrings: delta: ring open: }
 
 test rings-same-uneven {rings of 4 and 8 gates hold no two whole groups of 6} -body {
     run_rings [case same] [layout same_uneven]

@@ -210,7 +210,7 @@ def two_groups(directory, name, ringed, flanked=False):
     write(layout, directory, name)
 
 
-def same_size(directory, name, rings):
+def same_size(directory, name, rings, gap=0.0):
     layout, top = new_layout(name)
     boxes = [place_group(top, ALPHA, 0, 0, 6, 1), place_group(top, ALPHA, 0, 20, 6, 1)]
     # An outer ring keeps clear of the inner ones.
@@ -220,7 +220,8 @@ def same_size(directory, name, rings):
             ring(top, "ptap", (boxes[0][0] - spread, boxes[0][1] - spread,
                                boxes[1][2] + spread, boxes[1][3] + spread))
         else:
-            ring(top, "ptap", boxes[ringed[0]])
+            # A gap, if any, goes into the ring of the upper group.
+            ring(top, "ptap", boxes[ringed[0]], gap=gap if ringed[0] else 0.0)
     write(layout, directory, name)
 
 
@@ -266,6 +267,7 @@ def main(directory):
     same_size(directory, "same_together", [[0, 1]])
     same_size(directory, "same_one", [[0]])
     same_size(directory, "same_one_upper", [[1]])
+    same_size(directory, "same_one_open", [[0], [1]], gap=GRID)
     same_size(directory, "same_nested", [[0], [1], [0, 1]])
     same_uneven(directory)
     twin_small_ringed(directory)
