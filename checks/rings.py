@@ -56,7 +56,8 @@ def read_groups(lines):
         try:
             kind, width, length, expected, name = fields
             width, length, expected = float(width), float(length), int(expected)
-            if kind not in TAP_FOR or width <= 0 or length <= 0 or expected <= 0 or not name:
+            if kind not in TAP_FOR or not (0 < width < 1e6 and 0 < length < 1e6) \
+                    or expected <= 0 or not name:
                 raise ValueError
         except ValueError:
             raise CheckError(f"garbled group line {number} from the dict reader: '{line}'")
