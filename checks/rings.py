@@ -128,9 +128,11 @@ class Scene:
         self.cont = flat(CONT)
         self.metal1 = flat(METAL1)
 
-        gates = activ & gatpoly
-        self.gates = {"nmos": gates.outside(self.nwell), "pmos": gates.inside(self.nwell)}
-        self.device_activ = activ.interacting(gates)
+        # Gates as in the kit's LVS deck, so GatPoly over a tap makes no transistor
+        ngates = ((activ - psd) & gatpoly).outside(self.nwell)
+        pgates = ((activ & psd) & gatpoly).inside(self.nwell)
+        self.gates = {"nmos": ngates, "pmos": pgates}
+        self.device_activ = activ.interacting(ngates + pgates)
 
         # Taps as in the kit's LVS deck
         self.taps = {"ptap": ((activ & psd) - self.nwell) - gatpoly,
@@ -325,9 +327,8 @@ def judge(pool, groups, scene):
                         f"at {scene.um(gaps.bbox().center())}")
 
     # No ring
-    stray_count = f"{len(loose)} of {what} lie in no closed {tap} ring"
     if not single:
-        return everyone(f"ring missing: {stray_count}")
+        return everyone(f"ring missing: {len(loose)} of {what} lie in no closed {tap} ring")
     holders = []
     for ring in sound:
         for group in groups:

@@ -63,7 +63,7 @@ test rings-layouts {the generator writes every test layout} -body {
     }
     exec $python [file join $cases make_layouts.py] $layouts
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
-} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring same_apart same_nested same_one same_one_open same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
+} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring poly_across_tap poly_on_tap same_apart same_nested same_one same_one_open same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
 
 test rings-kit-layout {Magic draws kit devices whose own guard rings the check finds} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -139,6 +139,10 @@ test rings-nested-outer-bare {a sound inner ring inside an uncontacted one passe
 
 test rings-merge-apart {a tap one grid step from the device Activ passes} -body {
     run_rings [case nmos] [layout merge_apart]
+} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+
+test rings-poly-on-tap {GatPoly over part of the ring's width makes no transistor there} -body {
+    run_rings [case nmos] [layout poly_on_tap]
 } -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
 
 test rings-well-joined {an ntap ring whose NWell touches the devices' NWell passes} -body {
@@ -254,6 +258,10 @@ test rings-merge-over {a tap drawn over the device Activ fails} -body {
 test rings-merge-touch {a tap touching the device Activ fails} -body {
     run_rings [case nmos] [layout merge_touch]
 } -match regexp -result {^exit 1\n\nrings: pair: ring merges with device diffusion: }
+
+test rings-poly-across-tap {GatPoly across the ring's whole width opens the ring} -body {
+    run_rings [case nmos] [layout poly_across_tap]
+} -match regexp -result {^exit 1\n\nrings: pair: ring open: }
 
 test rings-well-step {an ntap ring whose NWell is one grid step from the devices' NWell fails} -body {
     run_rings [case pmos] [layout well_step]

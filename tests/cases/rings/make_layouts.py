@@ -172,6 +172,17 @@ def nmos_sealed(directory, name, with_ring, marked=True):
     write(layout, directory, name)
 
 
+def nmos_poly_on_tap(directory, name, across):
+    layout, top = new_layout(name)
+    box = place_group(top, NMOS_PAIR, 0, 0, 6, 2)
+    ring(top, "ptap", box)
+    # GatPoly over half the width of the ring's left side, or over all of it
+    outer = box[0] - TAP_SPACE - TAP_WIDTH
+    start = outer - POLY_END if across else outer + TAP_WIDTH / 2
+    draw(top, GATPOLY, start, 1.0, box[0] - TAP_SPACE + (POLY_END if across else 0.0), 1.5)
+    write(layout, directory, name)
+
+
 def pmos_wells(directory, name, over):
     layout, top = new_layout(name)
     box = place_group(top, PMOS_LOAD, 0, 0, 6, 2)
@@ -292,6 +303,9 @@ def main(directory):
     nmos_pair(directory, "merge_over", left_space=-0.1)
     nmos_pair(directory, "merge_touch", left_space=0.0)
     nmos_pair(directory, "merge_apart", left_space=GRID)
+
+    nmos_poly_on_tap(directory, "poly_on_tap", across=False)
+    nmos_poly_on_tap(directory, "poly_across_tap", across=True)
 
     # Wells of a pmos ring, touching at 0.69 um
     pmos_wells(directory, "well_joined", 0.69)
