@@ -29,7 +29,7 @@ RING_CELLS = affc_pair
 rings: $(RING_CELLS:%=build/gds/%.gds)
 	@for cell in $(RING_CELLS); do \
 	    echo "rings: $$cell"; \
-	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds || exit 1; \
+	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
 # signoff runs even after failed tests, so every run prints both results

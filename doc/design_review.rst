@@ -87,10 +87,13 @@ First review
      - ``checks/rings`` reads the device groups from the cell's dict and
        searches the GDS for a closed tap ring of the right kind around each
        group.
-     - ``tests/rings.test`` (rings-present, rings-missing, rings-gap,
-       rings-wrong-kind, rings-other-group-alpha and -beta, rings-split,
-       rings-too-few, rings-same and rings-unequal for groups of one size,
-       the rings-gds and rings-dict input cases, rings-affc-pair); fault ring_removed in ``signoff/affc.toml``
+     - ``tests/rings.test`` (present, missing, open and wrong-kind rings,
+       uncontacted taps, rings merged with device diffusion, ntap rings in
+       an NWell of their own, the seal ring, unlisted groups, groups of one
+       size, nested rings in both orders, the GDS, dict and tool input
+       cases, rings-affc-pair); ``tests/rings_kit.test`` (29 layouts drawn
+       by the kit's generators, table in ``doc/cells.rst``); fault
+       ring_removed in ``signoff/affc.toml``
    * - R8
      - The DC-gain budget counted gmf in the gain path and gave the output
        stage 30 dB, leaving 2 to 3 dB of margin at the hot corners.
