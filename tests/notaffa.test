@@ -29,10 +29,13 @@ proc notaffa {args} {
 }
 
 set usage "usage: notaffa STAGE TARGET
+       notaffa check TARGET
+       notaffa gmid DEVICE L CORNER TEMP GMID \[--vds V\] \[--vsb V\]
+       notaffa sweep TABLE
 
 Stages (in order): target characterise size predict netlist bench layout views.
-The stages are not built yet. The cells affc_pair and affc_caparray are drawn
-from cells/*.dict by `make`."
+Built so far: target, characterise, check, gmid and sweep. The cells
+affc_pair and affc_caparray are drawn from cells/*.dict by `make`."
 
 # HELP
 
@@ -48,7 +51,7 @@ test notaffa-bare {notaffa without a stage prints the usage and exits 1} -body {
 
 # STAGES
 
-foreach stage {target characterise size predict netlist bench layout views} {
+foreach stage {size predict netlist bench layout views} {
     test notaffa-stage-$stage "the planned stage $stage is not built yet" -body {
         notaffa $stage affc
     } -result [list 1 {} "notaffa: stage '$stage' is not built yet"]
