@@ -2,13 +2,14 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = affc_pair affc_caparray
 GDS = $(CELLS:%=build/gds/%.gds)
+TARGET ?= paper
 
-.PHONY: all gds rings test clean
+.PHONY: all gds gmid rings test clean
 
 # A recipe that fails takes its target with it.
 .DELETE_ON_ERROR:
 
-all: gds
+all: gds gmid
 
 gds: $(GDS)
 
@@ -19,6 +20,18 @@ build/gds/%.gds: layout/%.tcl cells/%.dict
 	@rm -f $@ $@.part
 	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
 	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
+
+# GM/ID TABLES
+# The target names the tables and a second make builds them, so -j spreads
+# the decks. A target that fails or lists nothing stops here, because an
+# empty list would send the second make to its default goal.
+gmid:
+	@files=$$(bin/notaffa characterise targets/$(TARGET).tcl) && \
+	{ test -n "$$files" || { echo "gmid: targets/$(TARGET).tcl lists no tables" >&2; exit 1; }; } && \
+	$(MAKE) --no-print-directory $$files
+
+build/gmid/%.csv: lib/gmid.tcl lib/results.tcl
+	bin/notaffa sweep $*
 
 clean:
 	rm -rf build
