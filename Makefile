@@ -4,7 +4,7 @@ CELLS = affc_pair affc_caparray
 GDS = $(CELLS:%=build/gds/%.gds)
 TARGET ?= paper
 
-.PHONY: all gds gmid rings test clean
+.PHONY: all gds gmid gmid-tables rings test clean
 
 # A recipe that fails takes its target with it.
 .DELETE_ON_ERROR:
@@ -23,12 +23,15 @@ build/gds/%.gds: layout/%.tcl cells/%.dict
 
 # GM/ID TABLES
 # The target names the tables and a second make builds them, so -j spreads
-# the decks. A target that fails or lists nothing stops here, because an
-# empty list would send the second make to its default goal.
+# the decks. A target that fails or lists nothing stops here. The list goes
+# in as prerequisites of one goal because 210 goals would each print a line
+# when up to date.
 gmid:
 	@files=$$(bin/notaffa characterise targets/$(TARGET).tcl) && \
 	{ test -n "$$files" || { echo "gmid: targets/$(TARGET).tcl lists no tables" >&2; exit 1; }; } && \
-	$(MAKE) --no-print-directory $$files
+	$(MAKE) --no-print-directory gmid-tables GMID_TABLES="$$(echo $$files)"
+
+gmid-tables: $(GMID_TABLES)
 
 build/gmid/%.csv: lib/gmid.tcl lib/results.tcl
 	bin/notaffa sweep $*
