@@ -126,7 +126,7 @@ First review
      - ``tests/driver.test`` (all.tcl exits non-zero on a failed, skipped
        or erroring test file and when no test ran); ``tests/verdict.test``
        (the CI verdict refuses a failed test, a skipped test and SIGNOFF
-       FAIL or ERROR); ``tests/caparray.test`` caparray-figures-1 to -4
+       FAIL or ERROR); ``tests/results.test`` results-figures-1 to -4
        (missing, garbled and empty figure, Error line); step 2 (result
        parser, characterisation at 125 C against 27 C)
    * - R12

@@ -2,6 +2,8 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require notaffa::results
 
 proc read_text {path} {
     set channel [open $path]
@@ -50,25 +52,6 @@ test caparray-cm-1 {Cm is within 5 % of 4 pF} -body {
 
 # EXTRACTED ARRAY
 
-# Figures that ngspice printed as "name = value"; any Error line, a missing
-# figure or one that is no number fails, because ngspice exits 0 regardless.
-proc figures {text names} {
-    if {[regexp -line {^.*Error.*$} $text line]} {
-        error "ngspice: $line"
-    }
-    set found {}
-    foreach name $names {
-        if {![regexp -line "^$name = (\\S*)\$" $text -> value]} {
-            error "ngspice printed no $name"
-        }
-        if {![string is double -strict $value]} {
-            error "ngspice printed $name = '$value', not a number"
-        }
-        dict set found $name $value
-    }
-    return $found
-}
-
 proc ac_run {} {
     set folder [file join $::root build tests caparray_ac]
     file delete -force $folder
@@ -84,24 +67,9 @@ proc ac_run {} {
     } finally {
         cd $here
     }
-    return [figures $output {ca_pf cm_pf top_coupling_ff bottom_coupling_ff}]
+    return [results::figures [file join $folder ac.cir] $output \
+        {ca_pf cm_pf top_coupling_ff bottom_coupling_ff}]
 }
-
-test caparray-figures-1 {a figure that ngspice did not print fails} -body {
-    figures "ca_pf = 5.0\n" {ca_pf cm_pf}
-} -returnCodes error -result {ngspice printed no cm_pf}
-
-test caparray-figures-2 {a figure that is no number fails} -body {
-    figures "ca_pf = 5.O\n" {ca_pf}
-} -returnCodes error -result {ngspice printed ca_pf = '5.O', not a number}
-
-test caparray-figures-3 {an Error line fails even with every figure printed} -body {
-    figures "Error: no such vector cm_pf\nca_pf = 5.0\n" {ca_pf}
-} -returnCodes error -result {ngspice: Error: no such vector cm_pf}
-
-test caparray-figures-4 {an empty figure fails} -body {
-    figures "ca_pf = \n" {ca_pf}
-} -returnCodes error -result {ngspice printed ca_pf = '', not a number}
 
 set extracted {}
 
