@@ -148,6 +148,10 @@ proc gmid::deck {device corner temp length} {
     append text ".control\n"
     append text "set wr_singlescale\n"
     append text "set wr_vecnames\n"
+
+    # ngspice prints its progress line only when a sweep runs long, so the
+    # log would depend on the machine's load.
+    append text "set norefvalue\n"
     set index 0
     foreach vsb $vsb_list {
         incr index
@@ -158,6 +162,7 @@ proc gmid::deck {device corner temp length} {
         append text "let points$index = length(v(g))\n"
         append text "echo points$index = \$&points$index\n"
     }
+    append text "quit\n"
     append text ".endc\n"
     append text ".end\n"
     return $text
@@ -181,11 +186,11 @@ proc gmid::cli_sweep {args} {
     set run [file join $root build gmid run $name]
     file delete -force $run
     file mkdir $run
-    set deck [file join $run $name.cir]
-    set channel [open $deck w]
+    set deck [shown [file join $run $name.cir]]
+    set channel [open [file join $run $name.cir] w]
     puts -nonewline $channel [deck $device $corner $temp $length]
     close $channel
-    set text [results::simulate $run $deck]
+    set text [results::simulate $run $name.cir]
 
     # A temperature that ngspice did not take shows up here and nowhere else.
     set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
@@ -232,7 +237,7 @@ proc gmid::convert {name dir} {
     lassign [parse_name $name] device
     package require csv
     package require notaffa::results
-    set deck [file join $dir $name.cir]
+    set deck [shown [file join $dir $name.cir]]
     set points [expr {$vgs_count * [llength $vds_list]}]
 
     set model [dict get $models $device]

@@ -113,6 +113,11 @@ test gmid-deck-points {the deck echoes the point count of each sweep} -body {
     lsearch -all -inline -glob [split [gmid::deck nmos tt 27 1] \n] echo*
 } -result {{echo points1 = $&points1} {echo points2 = $&points2}}
 
+test gmid-deck-quiet {the deck turns off the progress line and quits} -body {
+    set deck [split [gmid::deck nmos tt 27 1] \n]
+    list [lsearch -exact $deck {set norefvalue}] [lindex $deck end-3] [lindex $deck end-2]
+} -match regexp -result {^[0-9]+ quit .endc$}
+
 foreach {label arguments message} {
     device {nfet tt 27 1} {unknown device 'nfet' (nmos or pmos)}
     corner {nmos nokit 27 1} {unknown corner 'nokit' (tt ss ff sf fs)}
