@@ -172,15 +172,14 @@ proc gmid::deck {device corner temp length} {
 
 proc gmid::cli_sweep {args} {
     variable root
-    variable vds_list
-    variable vsb_list
-    variable vgs_count
     if {[llength $args] != 1} {
         fail "usage: notaffa sweep TABLE"
     }
     set name [lindex $args 0]
     lassign [parse_name $name] device corner temp length
     package require notaffa::results
+    set path [table_path $name]
+    file delete $path $path.part
 
     # RUN
     set run [file join $root build gmid run $name]
@@ -191,6 +190,35 @@ proc gmid::cli_sweep {args} {
     puts -nonewline $channel [deck $device $corner $temp $length]
     close $channel
     set text [results::simulate $run $name.cir]
+
+    check_log $name $deck $temp $text
+
+    # TABLE
+    set lines [convert $name $run]
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+    return ""
+}
+
+# Point counts and temperature of a sweep's ngspice log
+proc gmid::check_log {name deck temp text} {
+    variable vds_list
+    variable vsb_list
+    variable vgs_count
+    package require notaffa::results
+    set points [expr {$vgs_count * [llength $vds_list]}]
+    set names {}
+    for {set index 1} {$index <= [llength $vsb_list]} {incr index} {
+        lappend names points$index
+    }
+    foreach {figure value} [results::figures $deck $text $names] {
+        if {$value != $points} {
+            fail "$name: ngspice printed $figure = $value, not $points"
+        }
+    }
 
     # A temperature that ngspice did not take shows up here and nowhere else.
     set temps [regexp -all -inline -line {^Doing analysis at TEMP = (\S+)} $text]
@@ -203,26 +231,6 @@ proc gmid::cli_sweep {args} {
             fail "$name: ngspice simulated at $value C, not [label $temp] C"
         }
     }
-    set points [expr {$vgs_count * [llength $vds_list]}]
-    set names {}
-    for {set index 1} {$index <= [llength $vsb_list]} {incr index} {
-        lappend names points$index
-    }
-    foreach {figure value} [results::figures $deck $text $names] {
-        if {$value != $points} {
-            fail "$name: ngspice printed $figure = $value, not $points"
-        }
-    }
-
-    # TABLE
-    set path [table_path $name]
-    set lines [convert $name $run]
-    file mkdir [file dirname $path]
-    set channel [open $path.part w]
-    puts $channel [join $lines \n]
-    close $channel
-    file rename -force $path.part $path
-    return ""
 }
 
 # CSV lines of table NAME from the wrdata files in the run folder DIR

@@ -603,5 +603,42 @@ test gmid-convert-missing {a missing wrdata file fails} -body {
     refused_naming sweep2.dat {gmid::convert nmos_tt_27C_1um $copy}
 } -result 1
 
+# LOG CHECK
+# The log of the 125 C run from make, changed in one place
+
+set hot_deck build/gmid/run/nmos_tt_125C_1um/nmos_tt_125C_1um.cir
+set hot_log {}
+catch {set hot_log [read_text [file join $root build gmid run nmos_tt_125C_1um ngspice.out]]}
+
+test gmid-log-good {the log of the 125 C run passes} -body {
+    list [regexp -all {Doing analysis at TEMP = 125\.0+ } $hot_log] \
+        [gmid::check_log nmos_tt_125C_1um $hot_deck 125 $hot_log]
+} -result {2 {}}
+
+test gmid-log-temp {a run at 27 C is refused for a 125 C table} -body {
+    set text [regsub {TEMP = 125\.000000} $hot_log {TEMP = 27.000000}]
+    refused {gmid::check_log nmos_tt_125C_1um $hot_deck 125 $text}
+} -result {nmos_tt_125C_1um: ngspice simulated at 27.000000 C, not 125 C}
+
+test gmid-log-analyses {a log with one analysis line is refused} -body {
+    set text [regsub {Doing analysis at TEMP[^\n]*\n} $hot_log {}]
+    refused {gmid::check_log nmos_tt_125C_1um $hot_deck 125 $text}
+} -result {nmos_tt_125C_1um: ngspice reported 1 analyses, not 2}
+
+test gmid-log-points {a sweep one point short is refused} -body {
+    set text [string map {{points2 = 795} {points2 = 794}} $hot_log]
+    refused {gmid::check_log nmos_tt_125C_1um $hot_deck 125 $text}
+} -result {nmos_tt_125C_1um: ngspice printed points2 = 794, not 795}
+
+test gmid-log-missing {a log without a point count is refused} -body {
+    set text [regsub {points1 = 795\n} $hot_log {}]
+    refused_naming points1 {gmid::check_log nmos_tt_125C_1um $hot_deck 125 $text}
+} -result 1
+
+test gmid-log-error {an Error line is refused} -body {
+    set text [string map {{points1 = 795} "Error: no such vector v(g)\npoints1 = 795"} $hot_log]
+    refused_naming Error {gmid::check_log nmos_tt_125C_1um $hot_deck 125 $text}
+} -result 1
+
 set gmid::tables [file join $root build gmid]
 cleanupTests
