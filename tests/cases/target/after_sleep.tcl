@@ -1,0 +1,2 @@
+after 100000000
+list name after_sleep

@@ -1,0 +1,3 @@
+set done 0
+while {!$done} {}
+list name loop_empty

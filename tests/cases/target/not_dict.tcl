@@ -1,0 +1,2 @@
+# the last command returns three words
+list name not_dict supply

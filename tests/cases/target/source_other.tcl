@@ -1,0 +1,1 @@
+source targets/paper.tcl
