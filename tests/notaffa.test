@@ -65,4 +65,41 @@ foreach {name word} {plural sizes capital Layout kit nokit option --verbose} {
     } -result [list 1 {} "notaffa: unknown stage '$word'\n$usage"]
 }
 
+# TARGET AND CHECK
+
+# Target files are named from the project's root, as a user runs the tool.
+proc notaffa_at_root {args} {
+    set here [pwd]
+    cd $::root
+    try {
+        return [notaffa {*}$args]
+    } finally {
+        cd $here
+    }
+}
+
+test notaffa-check-paper {notaffa check prints paper's dict, corners and locked corners} -body {
+    lassign [notaffa_at_root check targets/paper.tcl] status output errors
+    set lines [split $output \n]
+    list $status $errors [lrange $lines 0 1] [lindex $lines 10] [llength $lines] \
+        [llength [lsearch -all $lines {* not signed off*}]] [lindex $lines end]
+} -result {0 {} {{name         paper} {supply       nominal 1.2 min 1.08 max 1.32}} {target corners (40)} 55 0 {locked corners the target contains (6 of 6): tt slow_cold slow_hot slow_hot_lowcap fast_hot fast_cold}}
+
+foreach word {check target} {
+    test notaffa-$word-refusal "notaffa $word refuses a broken target with one line" -setup {
+        file delete -force [file join $root build load_c_negative]
+    } -body {
+        list {*}[notaffa_at_root $word tests/cases/target/load_c_negative.tcl] \
+            [file exists [file join $root build load_c_negative]]
+    } -result {1 {} {notaffa: tests/cases/target/load_c_negative.tcl: load c: -1e-10 is not above 0} 0}
+
+    test notaffa-$word-missing "notaffa $word refuses a target file that is not there" -body {
+        notaffa_at_root $word targets/nokit.tcl
+    } -result {1 {} {notaffa: targets/nokit.tcl: no such file}}
+
+    test notaffa-$word-usage "notaffa $word without a target prints its usage" -body {
+        notaffa_at_root $word
+    } -result [list 1 {} "notaffa: usage: notaffa $word TARGET"]
+}
+
 cleanupTests
