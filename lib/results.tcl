@@ -40,6 +40,11 @@ namespace eval results {
     # only between the node_rule line and the next blank line.
     variable node_row [string map [list NUMBER $number] {^\S+ +NUMBER$}]
 
+    # Progress of a long analysis (progress), ended by a carriage return that
+    # the channel reads as a line end. It can run into the next line of output
+    # when stdout and stderr interleave, so it is cut off the front of a line.
+    variable progress [string map [list NUMBER $number] {^ Reference value : +NUMBER}]
+
     # Figure lines. print and echo (op tran fall) write `name = value`.
     # meas in a control block (dc ac tran fall) and .meas of the netlist
     # (tranmeas) pad the name to 20 characters, then `=  value` and at most
@@ -172,6 +177,7 @@ proc results::simulate {dir deck} {
 # FIGURES
 proc results::figures {deck text names} {
     variable node_row
+    variable progress
     set asked "(figures asked: [join $names])"
     set lines [split $text \n]
 
@@ -190,6 +196,10 @@ proc results::figures {deck text names} {
         if {$in_nodes && [regexp $node_row $line]} {
             continue
         }
+        set printed_line $line
+        if {[regsub $progress $line {} line] && $line eq ""} {
+            continue
+        }
         set figure [figure_line $line]
         if {[llength $figure]} {
             dict lappend printed {*}$figure
@@ -197,7 +207,7 @@ proc results::figures {deck text names} {
         }
         set label [form $line]
         if {$label eq ""} {
-            fail "$deck: ngspice line of no known form '$line' $asked"
+            fail "$deck: ngspice line of no known form '$printed_line' $asked"
         }
         if {$label eq "node_rule"} {
             set in_nodes 1

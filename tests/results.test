@@ -194,6 +194,25 @@ test results-figures-fall {negative figures and a meas name of 24 characters} -b
     results::figures fall.cir [fixture fall.out] {vout_pp vout_average_over_window fall_delay}
 } -result {vout_pp 9.498735e-01 vout_average_over_window -6.825412e-01 fall_delay 6.931367e-07}
 
+# A long sweep makes ngspice print its progress, which the channel splits
+# into lines of their own.
+test results-figures-progress {progress lines of a long sweep are no figures} -body {
+    results::figures progress.cir [fixture progress.out] {points}
+} -result {points 145211}
+
+test results-figures-progress-joined {progress run into a figure line leaves the figure} -body {
+    set text [string map {"\npoints = " "\n Reference value :  1.20580e+00points = "} \
+        [fixture progress.out]]
+    results::figures progress.cir $text {points}
+} -result {points 145211}
+
+test results-figures-progress-garbled {progress run into a line of no known form fails} -body {
+    set text [string map {"\npoints = " "\n Reference value :  1.20580e+00points : "} \
+        [fixture progress.out]]
+    results::figures progress.cir $text {points}
+} -returnCodes error -errorCode NOTAFFA \
+    -result {progress.cir: ngspice line of no known form ' Reference value :  1.20580e+00points : 145211' (figures asked: points)}
+
 # SIMULATE
 test results-simulate-1 {a real run returns the output it leaves in ngspice.out} -body {
     set folder [run_folder op]

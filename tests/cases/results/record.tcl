@@ -4,7 +4,7 @@ lappend auto_path [file join $root lib]
 package require notaffa::results
 
 set fixtures [file join $root tests fixtures results]
-foreach name {op dc ac tran tranmeas fall measfail} {
+foreach name {op dc ac tran tranmeas fall measfail progress} {
     set folder [file join $root build tests results record $name]
     file delete -force $folder
     file mkdir $folder
