@@ -4,12 +4,12 @@ CELLS = affc_pair affc_caparray
 GDS = $(CELLS:%=build/gds/%.gds)
 TARGET ?= paper
 
-.PHONY: all gds gmid gmid-tables rings test clean
+.PHONY: all gds target gmid gmid-tables rings test clean
 
 # A recipe that fails takes its target with it.
 .DELETE_ON_ERROR:
 
-all: gds gmid
+all: gds target gmid
 
 gds: $(GDS)
 
@@ -20,6 +20,12 @@ build/gds/%.gds: layout/%.tcl cells/%.dict
 	@rm -f $@ $@.part
 	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
 	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
+
+# TARGET
+target: build/$(TARGET)/target.dict
+
+build/$(TARGET)/target.dict: targets/$(TARGET).tcl lib/target.tcl
+	bin/notaffa target $<
 
 # GM/ID TABLES
 # The target names the tables and a second make builds them, so -j spreads

@@ -44,7 +44,8 @@ with that message when it does not. Each layout script writes
 `build/gds/CELL.gds.part` and renames it only when Magic succeeded and the
 file is not empty, so a failed run leaves no GDS behind.
 
-`make` also runs `bin/notaffa characterise targets/paper.tcl`, which
+`make` writes the checked target to `build/paper/target.dict` and runs
+`bin/notaffa characterise targets/paper.tcl`, which
 checks the target and lists the gm/ID tables it needs, and then builds each
 table with `bin/notaffa sweep NAME`, one ngspice deck per table, so `-j`
 spreads the 210 decks over the cores. `make TARGET=NAME` does the same for
