@@ -132,7 +132,7 @@ proc gmid::deck {device corner temp length} {
     set vds_last [expr {$sign * [lindex $vds_list end]}]
     set vds_step [expr {$sign * ([lindex $vds_list 1] - [lindex $vds_list 0])}]
     set vectors "v(g) v(d) v(b)"
-    foreach var {ids gm gds cgg vdss} {
+    foreach var {ids gm gds cgg cgsol cgdol vdss} {
         append vectors " $op\[$var\]"
     }
 
@@ -262,7 +262,8 @@ proc gmid::convert {name dir} {
         }
         set where {}
         foreach vector [list v(g) v(d) v(b) $op\[ids\] $op\[gm\] $op\[gds\] \
-                $op\[cgg\] $op\[vdss\]] key {g d b ids gm gds cgg vdss} {
+                $op\[cgg\] $op\[cgsol\] $op\[cgdol\] $op\[vdss\]] \
+                key {g d b ids gm gds cgg cgsol cgdol vdss} {
             set column [lsearch -exact $columns $vector]
             if {$column < 0} {
                 fail "$name: sweep$index.dat has no column $vector"
@@ -274,7 +275,7 @@ proc gmid::convert {name dir} {
             set vds [lindex $vds_list [expr {$count / $vgs_count}]]
             set vgs [expr {($count % $vgs_count) * $vgs_step}]
             incr count
-            foreach key {g d b ids gm gds cgg vdss} {
+            foreach key {g d b ids gm gds cgg cgsol cgdol vdss} {
                 set value [lindex $row [dict get $where $key]]
                 if {![finite $value]} {
                     fail "$name: $key = '$value' at vgs [format %.3f $vgs] vds $vds vsb $vsb\
@@ -293,6 +294,17 @@ proc gmid::convert {name dir} {
                         is not above 0"
                 }
             }
+            foreach key {cgsol cgdol} {
+                if {[set $key] < 0} {
+                    fail "$name: $key [set $key] at vgs [format %.3f $vgs] vds $vds vsb $vsb\
+                        is below 0"
+                }
+            }
+
+            # PSP's cgg leaves out the gate overlap, which is as large as the
+            # intrinsic part in weak inversion, so both overlaps are added.
+            set cgg [expr {$cgg + $cgsol + $cgdol}]
+
             lappend lines [csv::join [list [format %.3f $vgs] $vds $vsb \
                 [format %.7g [expr {$ids / $width}]] \
                 [format %.7g [expr {$gm / $ids}]] \

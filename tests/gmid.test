@@ -582,6 +582,24 @@ test gmid-convert-cgg {a cgg of 0 fails naming the table} -body {
     refused {gmid::convert nmos_tt_27C_1um $copy}
 } -result {nmos_tt_27C_1um: cgg 0.0 at vgs 0.170 vds 0.6 vsb 0.3 is not above 0}
 
+test gmid-convert-overlap {a negative overlap capacitance fails naming the table} -body {
+    set copy [changed_run overlap 2 300 {lset line 9 -1.0e-15; set line}]
+    refused {gmid::convert nmos_tt_27C_1um $copy}
+} -result {nmos_tt_27C_1um: cgdol -1.0e-15 at vgs 0.170 vds 0.6 vsb 0.3 is below 0}
+
+# cgg_w holds the intrinsic cgg and both overlaps, as the AC gate current does
+test gmid-convert-cgg-sum {cgg_w is cgg plus cgsol plus cgdol over the width} -body {
+    lassign [results::table sweep2.dat [file join $run sweep2.dat]] columns rows
+    set row [lindex $rows 299]
+    set sum 0.0
+    foreach part {cgg cgsol cgdol} {
+        set sum [expr {$sum + [lindex $row [lsearch -exact $columns "@n.xm.nsg13_lv_nmos\[$part\]"]]}]
+    }
+    set table [lindex [split [read_text [file join $root build gmid nmos_tt_27C_1um.csv]] \n] [expr {795 + 300}]]
+    set stored [lindex [split $table ,] 7]
+    list [lindex [split $table ,] 0 ] [expr {abs($stored / ($sum / 5e-6) - 1) < 1e-6}]
+} -result {0.170 1}
+
 test gmid-convert-nan {a value that is no number fails naming the table} -body {
     set copy [changed_run nan 1 10 {lset line 5 nan; set line}]
     refused_naming nmos_tt_27C_1um {gmid::convert nmos_tt_27C_1um $copy}
