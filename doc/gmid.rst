@@ -24,6 +24,11 @@ magnitudes (VSG, VSD, VBS and the source current), so both devices read the
 same way. That gives 2 devices, 5 corners, 3 temperatures and 7 lengths, or
 210 tables named ``DEVICE_CORNER_TEMPC_LENGTHum`` (``nmos_tt_-40C_0.13um``).
 
+PSP's operating-point cgg leaves out the gate overlap capacitances cgsol and
+cgdol, which add 18 % to it for the NMOS at L 1 um and VGS 0.45 V and weigh
+more as the channel charge falls toward weak inversion. The tables add both, so cgg_w is the gate capacitance that an AC run sees and ft
+is the figure that sizing needs for pole placement.
+
 The reference width is one finger of 5 um. The kit's DC figures per unit
 width depend on the finger width, not on the total width, so a table is only
 valid for devices built from fingers of that width. A sized device is
@@ -40,21 +45,21 @@ id_w       A/m     drain current over the finger width
 gm_id      S/A     PSP's gm over the drain current
 gm_gds     1       PSP's gm over its gds
 vdsat      V       PSP's operating-point value vdss
-cgg_w      F/m     PSP's cgg over the finger width
-ft         Hz      gm / (2 pi cgg)
+cgg_w      F/m     PSP's cgg + cgsol + cgdol over the finger width
+ft         Hz      gm / (2 pi cgg_w w)
 =========  ======  ===============================================
 
 Building and looking up
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make -j2`` builds the tables. ``bin/notaffa characterise targets/paper.tcl``
+``make`` builds the tables. ``bin/notaffa characterise targets/paper.tcl``
 lists the tables of the target's corners and temperatures, and make runs
 ``bin/notaffa sweep NAME`` for each one. The sweep writes its deck to
 ``build/gmid/run/NAME/``, runs it through ``results::simulate``, checks the
 point counts and the temperature that ngspice reports, and converts the
 ``wrdata`` files to ``build/gmid/NAME.csv``. A table is rebuilt when
-``lib/gmid.tcl`` or ``lib/results.tcl`` changes. The 210 tables took 30 s of
-wall time on two cores.
+``lib/gmid.tcl`` or ``lib/results.tcl`` changes. The 210 tables took 11 s of
+wall time with ``make -j8 gmid`` on eight cores at commit fbd4d0f.
 
 ``bin/notaffa gmid DEVICE L CORNER TEMP GMID [--vds V] [--vsb V]`` prints
 one interpolated row (``gmid::lookup``). L is taken as the nearest
@@ -76,18 +81,19 @@ an id_w outside the branch.
 Results
 -------
 
-The figures below come from two runs. The tables were built by ``make -j2``
-at commit 7a0316e, where ``lib/gmid.tcl`` and ``lib/results.tcl`` were last
-changed in 789aa10 (ngspice-45). The second simulations and the figures read
-from the tables come from ``tclsh tests/all.tcl -file gmid_check.test`` at
-commit 36a9283, which writes ``checks.txt``, ``tables.txt``, ``worst.txt``
-and ``width.txt`` to ``build/tests/gmid_check/``.
+The figures below come from two runs at commit fbd4d0f (ngspice-45). The
+tables were built by ``make -j8 gmid``. The second simulations and the
+figures read from the tables come from
+``tclsh tests/all.tcl -file gmid_check.test``, which writes ``checks.txt``,
+``tables.txt``, ``worst.txt`` and ``width.txt`` to
+``build/tests/gmid_check/``.
 
 .. figure:: gmid.svg
 
    gm/ID against id_w at 27 C, VDS 0.6 V, VSB 0, for tt (black), ss (blue)
    and ff (red) at L 1 um (solid) and 0.13 um (dashed). Written by
-   ``tclsh doc/gmid_figure.tcl`` from the tables of ``make -j2`` at 7a0316e.
+   ``tclsh doc/gmid_figure.tcl`` from the tables of ``make -j8 gmid`` at
+   fbd4d0f.
 
 At L 1 um the three corners fall on nearly one curve. A corner moves the VGS
 at which a given gm/ID is reached much more than it moves id_w. At gm/ID 15
@@ -144,13 +150,13 @@ size_pmos      gm (S)       1.2184e-04  1.2184e-04  +0.00 %
 columns_nmos   id_w (A/m)   8.1261      8.1261      +0.00 %
 columns_nmos   gm_id (S/A)  8.4412      8.4412      +0.00 %
 columns_nmos   gm_gds       31.994      31.994      -0.00 %
-columns_nmos   cgg_w (F/m)  6.8736e-09  8.096e-09   +17.78 %
-columns_nmos   ft (Hz)      1.5883e+09  1.3485e+09  -15.10 %
+columns_nmos   cgg_w (F/m)  8.096e-09   8.096e-09   +0.00 %
+columns_nmos   ft (Hz)      1.3485e+09  1.3485e+09  +0.00 %
 columns_pmos   id_w (A/m)   1.0488      1.0488      +0.00 %
 columns_pmos   gm_id (S/A)  11.05       11.05       +0.00 %
 columns_pmos   gm_gds       283.47      283.47      +0.00 %
-columns_pmos   cgg_w (F/m)  7.1244e-09  8.0824e-09  +13.45 %
-columns_pmos   ft (Hz)      2.5889e+08  2.282e+08   -11.85 %
+columns_pmos   cgg_w (F/m)  8.0781e-09  8.0824e-09  +0.05 %
+columns_pmos   ft (Hz)      2.2833e+08  2.282e+08   -0.05 %
 vdsat_nmos     vdsat (V)    0.30756     0.30431     -1.06 %
 vdsat_pmos     vdsat (V)    0.29634     0.29794     +0.54 %
 =============  ===========  ==========  ==========  =========
@@ -159,16 +165,11 @@ The sized devices carry the current and gm that the tables promise, and the
 two- and four-finger devices match the one-finger table, which is what the
 per-finger reference width relies on.
 
-The cgg_w and ft checks fail and are listed in ``tests/misses``. The AC gate
-capacitance equals PSP's cgg plus its two overlap capacitances cgsol and
-cgdol (-0.00 % and +0.05 % at the two rows), and the tables hold cgg alone. At
-``columns_nmos`` the overlap adds 3.13 fF and 2.98 fF to 34.37 fF per 5 um
-finger. Note that the overlap part does not shrink with the channel charge,
-so the error grows in weak inversion. The NMOS table's cgg at L 1 um and
-VGS 0.1 V is 7.09 fF a finger. If the overlap there is near the 6.1 fF of
-``columns_nmos``, the table's ft is close to twice too high. Until the
-tables take cgg + cgsol + cgdol (the sum that PSP's own fug uses), ft and
-cgg_w from the tables should not be trusted for pole placement.
+At commit 36a9283 the tables held PSP's cgg alone, and the cgg_w and ft
+checks failed by 18 % and 15 % (NMOS) and 13 % and 12 % (PMOS) at these rows.
+The AC gate capacitance equals cgg plus cgsol and cgdol (``cgg_sum`` in
+``checks.txt``), and at ``columns_nmos`` the overlap adds 3.13 fF and 2.98 fF
+to 34.37 fF per 5 um finger. The tables now store that sum.
 
 vdsat is PSP's vdss, the knee of the model's effective drain voltage. It is
 ln(50) phit1 in weak inversion, where phit1 is kT/q raised by the kit's
