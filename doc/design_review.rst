@@ -71,8 +71,9 @@ First review
      - serious
      - slow_hot uses wcs passives and slow_hot_lowcap uses bcs. Tables are
        characterised over temperature. gm1/Ca is sized for 1.75 MHz at tt.
-     - step 2 (characterisation at -40, 27 and 125 C), step 8 (loop bench
-       at slow_hot)
+     - ``tests/gmid_check.test`` gmid_check-temp-order and
+       gmid_check-temp-taken (tables at -40, 27 and 125 C); step 8 (loop
+       bench at slow_hot)
    * - R6
      - A sizing that applies the Butterworth conditions while reporting
        lowpower agrees with its own ``.pz`` run and passes every row.
@@ -127,8 +128,10 @@ First review
        or erroring test file and when no test ran); ``tests/verdict.test``
        (the CI verdict refuses a failed test, a skipped test and SIGNOFF
        FAIL or ERROR); ``tests/results.test`` results-figures-1 to -4
-       (missing, garbled and empty figure, Error line); step 2 (result
-       parser, characterisation at 125 C against 27 C)
+       (missing, garbled and empty figure, Error line);
+       ``tests/gmid.test`` gmid-make-temperature and
+       ``tests/gmid_check.test`` gmid_check-temp-taken (125 C against
+       27 C)
    * - R12
      - Halving the feedback-stage width moves the phase margin only 2.6
        deg, inside the prediction window.
@@ -171,8 +174,9 @@ Second review
        supply, temperature and ibias (plus and minus 15 %) besides the
        locked five. A target whose ranges go past the locked corners is
        reported as not signed off.
-     - step 2 (target validation), step 5 (sizing at the target's corners);
-       rows notaffa:target_dict and notaffa:sizing
+     - ``tests/target.test`` (target validation, target-corners-* and
+       target-check-* for the target's corners and the not-signed-off
+       marks); step 5 (sizing at the target's corners), row notaffa:sizing
    * - S2
      - No corner measures the phase margin cold with bcs capacitors, where
        the weak-inversion input pair gains most gm, and the crossings ran
@@ -188,8 +192,12 @@ Second review
      - serious
      - A required key ``gbw_min`` (MHz, lowest unity-gain frequency over
        the target's corners) sizes gm1/Ca and is checked against the
-       predicted crossover. The paper target sets 1.0.
-     - step 2, step 5; rows notaffa:target_dict and notaffa:sizing
+       predicted crossover. The paper target first set 1.0. A later review
+       of the revised plan raised the floor to 1.15 MHz, so that a 15 %
+       prediction error cannot take the measured figure below the 1 MHz
+       row, and ``targets/paper.tcl`` sets 1.2.
+     - ``tests/target.test`` (gbw_min required, target-limit-gbw-min);
+       step 5, row notaffa:sizing
    * - S4
      - The lowpower rule "w0 = 2 GBW" read literally gives 75.4 deg at GBW
        with Q = 0.762, so a strategy check built on it rejects a correct
