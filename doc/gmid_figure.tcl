@@ -1,6 +1,7 @@
-package require csv
-
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require notaffa::gmid
+
 set output [file join $root doc gmid.svg]
 set tables [file join $root build gmid]
 if {[llength $argv] > 2} {
@@ -50,39 +51,17 @@ proc coordinate {value} {
 
 # id_w and gm_id of one table at vds and vsb, in rows of rising vgs
 proc curve {name} {
-    set path [file join $::tables $name.csv]
-    if {![file isfile $path]} {
-        error "$path is missing, run make"
-    }
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set header [csv::split [lindex $lines 0]]
-    if {$header ne {vgs vds vsb id_w gm_id gm_gds vdsat cgg_w ft}} {
-        error "$path: header is '[lindex $lines 0]'"
+    set groups [gmid::load [file join $::tables $name.csv]]
+    set key [list [expr {double($::vds)}] [expr {double($::vsb)}]]
+    if {![dict exists $groups $key]} {
+        error "$name holds no rows at vds $::vds vsb $::vsb"
     }
     set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [csv::split $line]
-        if {[llength $fields] != [llength $header]} {
-            error "$path line $number holds [llength $fields] fields, not [llength $header]"
-        }
-        foreach field $fields column $header {
-            if {![string is double -strict $field]} {
-                error "$path line $number: $column '$field' is not a number"
-            }
-        }
-        lassign $fields vgs row_vds row_vsb id_w gm_id
-        if {abs($row_vds - $::vds) < 1e-9 && abs($row_vsb - $::vsb) < 1e-9} {
-            lappend rows [list $vgs $id_w $gm_id]
-        }
+    foreach fields [dict get $groups $key] {
+        lassign $fields vgs vds vsb id_w gm_id
+        lappend rows [list $vgs $id_w $gm_id]
     }
-    if {[llength $rows] < 2} {
-        error "$path holds no rows at vds $::vds vsb $::vsb"
-    }
-    return [lsort -real -index 0 $rows]
+    return $rows
 }
 
 # SVG

@@ -497,6 +497,6 @@ test gmid_check-figure-garbled {the figure script fails on a field that is no nu
     lset lines 100 [string map {, ,x} [lindex $lines 100]]
     write_text $path [join $lines \n]
     run_figure [file join $folder gmid.svg] $folder
-} -match glob -result {1 {*pmos_ff_27C_1um.csv line 101*not a number*}}
+} -match glob -result {1 {*pmos_ff_27C_1um: line 101*not a number*}}
 
 cleanupTests
