@@ -45,10 +45,10 @@ with that message when it does not. Each layout script writes
 file is not empty, so a failed run leaves no GDS behind.
 
 `make` writes the checked target to `build/paper/target.dict` and runs
-`bin/notaffa characterise targets/paper.tcl`, which
-checks the target and lists the gm/ID tables it needs, and then builds each
-table with `bin/notaffa sweep NAME`, one ngspice deck per table, so `-j`
-spreads the 210 decks over the cores. `make TARGET=NAME` does the same for
+`bin/notaffa characterise targets/paper.tcl`, which checks the target and
+lists the gm/ID tables it needs. It then builds each table with
+`bin/notaffa sweep NAME`, one ngspice deck per table, so `-j` spreads the
+210 decks over the cores. `make TARGET=NAME` does the same for
 `targets/NAME.tcl`.
 
 `make` builds no netlist. The cells' schematic netlists are sources in
