@@ -19,8 +19,9 @@ signed off yet.
 | affc_pair | NMOS input pair, common-centroid in two rows with dummies, inside a ptap ring | `cells/affc_pair.dict` |
 | affc_caparray | Ca and Cm as arrays of unit cap_cmim with one shared ring of dummy units | `cells/affc_caparray.dict` |
 
-At commit 158f0e7, `signoff run signoff/affc.toml` passed drc, lvs, pex,
-faults and lock for both cells and ended with
+At commit 1f30b69, `make test` passed 523 tcltest cases and failed one, the
+listed miss target-safe-memory. `signoff run signoff/affc.toml` then passed
+drc, lvs, pex, faults and lock for both cells and ended with
 
     SIGNOFF OPEN affc (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
