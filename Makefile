@@ -4,12 +4,12 @@ CELLS = affc_pair affc_caparray
 GDS = $(CELLS:%=build/gds/%.gds)
 TARGET ?= paper
 
-.PHONY: all gds target gmid gmid-tables rings test clean
+.PHONY: all gds target gmid gmid-tables netlist rings test clean
 
 # A recipe that fails takes its target with it.
 .DELETE_ON_ERROR:
 
-all: gds target gmid
+all: gds target gmid netlist
 
 gds: $(GDS)
 
@@ -26,6 +26,13 @@ target: build/$(TARGET)/target.dict
 
 build/$(TARGET)/target.dict: targets/$(TARGET).tcl lib/target.tcl
 	bin/notaffa target $<
+
+# NETLIST
+# Until the size stage exists the sizing dict is the hand-chosen one.
+netlist: build/$(TARGET)/affc.spice
+
+build/$(TARGET)/affc.spice: sizing/$(TARGET).tcl targets/$(TARGET).tcl lib/netlist.tcl lib/target.tcl
+	bin/notaffa netlist targets/$(TARGET).tcl
 
 # GM/ID TABLES
 # The target names the tables and a second make builds them, so -j spreads

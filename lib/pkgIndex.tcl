@@ -1,3 +1,5 @@
 package ifneeded notaffa::target 1.0 [list source [file join $dir target.tcl]]
 package ifneeded notaffa::results 1.0 [list source [file join $dir results.tcl]]
 package ifneeded notaffa::gmid 1.0 [list source [file join $dir gmid.tcl]]
+package ifneeded notaffa::netlist 1.0 [list source [file join $dir netlist.tcl]]
+package ifneeded notaffa::headroom 1.0 [list source [file join $dir headroom.tcl]]

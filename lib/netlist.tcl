@@ -1,0 +1,343 @@
+package provide notaffa::netlist 1.0
+
+namespace eval netlist {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable top affc
+    variable ports {INP INN OUT IBIAS VDD VSS}
+    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable device_keys {stage role type w l nf count pins id gmid lookup}
+    variable cap_keys {stage role unit count pins c}
+    variable finger_max 10.0            ;# um, widest finger the layout draws
+    variable length_min 0.13            ;# um
+    variable unit_min 1.14              ;# um, side of the smallest cap_cmim
+    variable stage_order {bias input second output compensation}
+}
+
+# MESSAGES
+
+proc netlist::fail {message} {
+    throw NOTAFFA $message
+}
+
+proc netlist::shown {text} {
+    set text [string map [list \n {\n} \r {\r} \t {\t}] $text]
+    if {[string length $text] > 40} {
+        set text "[string range $text 0 36]..."
+    }
+    return '$text'
+}
+
+# NUMBERS
+
+proc netlist::number {where text} {
+    if {![string is double -strict $text]
+            || ![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+        fail "$where: [shown $text] is not a number"
+    }
+    return [expr {double($text)}]
+}
+
+proc netlist::positive {where text} {
+    set value [number $where $text]
+    if {$value <= 0} {
+        fail "$where: $text is not above 0"
+    }
+    return $value
+}
+
+proc netlist::count {where text} {
+    if {![regexp {^[1-9][0-9]{0,3}$} $text]} {
+        fail "$where: [shown $text] is not a whole number from 1 to 9999"
+    }
+    return $text
+}
+
+# Sizes go into the netlist as the dict writes them, so a test can compare
+# the two as strings.
+proc netlist::um {text} {
+    return ${text}u
+}
+
+# READING
+
+proc netlist::read_dict {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such sizing file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Comments are whole lines starting with #, and the rest must be a dict.
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        fail "$path: not a Tcl dict"
+    }
+    return $body
+}
+
+proc netlist::require {where dict keys} {
+    foreach key $keys {
+        if {![dict exists $dict $key]} {
+            fail "$where: no key '$key'"
+        }
+    }
+    foreach key [dict keys $dict] {
+        if {$key ni $keys} {
+            fail "$where: unknown key [shown $key]"
+        }
+    }
+}
+
+proc netlist::net_name {where text} {
+    if {![regexp {^[A-Z][A-Z0-9_]*$} $text]} {
+        fail "$where: net [shown $text] is not an upper-case name"
+    }
+    return $text
+}
+
+# Checks a sizing dict and returns it. Every number is checked here so the
+# writer can print the dict's own text.
+proc netlist::check {path sizing} {
+    variable device_keys
+    variable cap_keys
+    variable models
+    variable finger_max
+    variable length_min
+    variable unit_min
+    variable stage_order
+    variable ports
+
+    require $path $sizing {target strategy corner temperature ibias stages devices caps}
+    dict for {stage data} [dict get $sizing stages] {
+        if {$stage ni $stage_order} {
+            fail "$path: stages: unknown stage [shown $stage] ([join $stage_order])"
+        }
+        if {[catch {dict size $data}] || ![dict exists $data current]} {
+            fail "$path: stages $stage: no current"
+        }
+        if {[number "$path: stages $stage current" [dict get $data current]] < 0} {
+            fail "$path: stages $stage current: [dict get $data current] is below 0"
+        }
+    }
+
+    set used {}
+    dict for {name device} [dict get $sizing devices] {
+        set where "$path: device $name"
+        if {![regexp {^M[A-Z0-9_]*$} $name]} {
+            fail "$where: a device name starts with M and is upper case"
+        }
+        if {[catch {dict size $device}]} {
+            fail "$where: not a dict"
+        }
+        require $where $device $device_keys
+        set stage [dict get $device stage]
+        if {![dict exists $sizing stages $stage]} {
+            fail "$where: stage [shown $stage] is not in stages"
+        }
+        if {![dict exists $models [dict get $device type]]} {
+            fail "$where: type [shown [dict get $device type]] is neither nmos nor pmos"
+        }
+        set w [positive "$where w" [dict get $device w]]
+        set l [number "$where l" [dict get $device l]]
+        if {$l < $length_min} {
+            fail "$where l: [dict get $device l] um is below $length_min um"
+        }
+        set nf [count "$where nf" [dict get $device nf]]
+        count "$where count" [dict get $device count]
+        if {$w / $nf > $finger_max + 1e-9} {
+            fail "$where: fingers of [expr {$w / $nf}] um are wider than $finger_max um"
+        }
+        positive "$where id" [dict get $device id]
+        positive "$where gmid" [dict get $device gmid]
+        set pins [dict get $device pins]
+        if {[catch {dict size $pins}]} {
+            fail "$where pins: not a dict"
+        }
+        require "$where pins" $pins {d g s b}
+        dict for {pin net} $pins {
+            dict lappend used [net_name "$where pins $pin" $net] $stage
+        }
+    }
+
+    dict for {name cap} [dict get $sizing caps] {
+        set where "$path: cap $name"
+        if {![regexp {^C[A-Z0-9_]*$} $name]} {
+            fail "$where: a capacitor name starts with C and is upper case"
+        }
+        if {[catch {dict size $cap}]} {
+            fail "$where: not a dict"
+        }
+        require $where $cap $cap_keys
+        set stage [dict get $cap stage]
+        if {![dict exists $sizing stages $stage]} {
+            fail "$where: stage [shown $stage] is not in stages"
+        }
+        set unit [dict get $cap unit]
+        if {[catch {dict size $unit}]} {
+            fail "$where unit: not a dict"
+        }
+        require "$where unit" $unit {w l}
+        foreach side {w l} {
+            if {[positive "$where unit $side" [dict get $unit $side]] < $unit_min} {
+                fail "$where unit $side: [dict get $unit $side] um is below $unit_min um"
+            }
+        }
+        count "$where count" [dict get $cap count]
+        positive "$where c" [dict get $cap c]
+        set pins [dict get $cap pins]
+        if {[catch {dict size $pins}]} {
+            fail "$where pins: not a dict"
+        }
+        require "$where pins" $pins {top bottom}
+        dict for {pin net} $pins {
+            dict lappend used [net_name "$where pins $pin" $net] $stage
+        }
+    }
+
+    foreach port $ports {
+        if {![dict exists $used $port]} {
+            fail "$path: port $port is on no device"
+        }
+    }
+
+    # A net that only one pin touches is left open.
+    set touches {}
+    foreach part {devices caps} {
+        dict for {name item} [dict get $sizing $part] {
+            foreach net [lsort -unique [dict values [dict get $item pins]]] {
+                dict incr touches $net
+            }
+        }
+    }
+    dict for {net count} $touches {
+        if {$count < 2 && $net ni $ports} {
+            fail "$path: net $net reaches only one device"
+        }
+    }
+    return $sizing
+}
+
+# WRITING
+
+# Ports of a stage: the nets that it shares with another stage or with the
+# top cell, in the top cell's order and then by name.
+proc netlist::stage_ports {sizing stage} {
+    variable ports
+    set mine {}
+    set others {}
+    foreach part {devices caps} {
+        dict for {name item} [dict get $sizing $part] {
+            set nets [dict values [dict get $item pins]]
+            if {[dict get $item stage] eq $stage} {
+                lappend mine {*}$nets
+            } else {
+                lappend others {*}$nets
+            }
+        }
+    }
+    set result {}
+    foreach port $ports {
+        if {$port in $mine} {
+            lappend result $port
+        }
+    }
+    foreach net [lsort -unique $mine] {
+        if {$net ni $result && $net in $others} {
+            lappend result $net
+        }
+    }
+    return $result
+}
+
+proc netlist::write {sizing} {
+    variable top
+    variable ports
+    variable models
+    variable stage_order
+
+    set target [dict get $sizing target]
+    set text "* $top for target $target, written by bin/notaffa netlist from the sizing dict\n"
+    append text "* strategy [dict get $sizing strategy]\n"
+    set stages {}
+    foreach stage $stage_order {
+        if {[dict exists $sizing stages $stage]} {
+            lappend stages $stage
+        }
+    }
+
+    foreach stage $stages {
+        set stage_ports [stage_ports $sizing $stage]
+        append text "\n.subckt ${top}_$stage [join $stage_ports]\n"
+        dict for {name device} [dict get $sizing devices] {
+            if {[dict get $device stage] ne $stage} {
+                continue
+            }
+            set pins [dict get $device pins]
+            set model [dict get $models [dict get $device type]]
+            append text "* $name: [dict get $device role]\n"
+            for {set i 1} {$i <= [dict get $device count]} {incr i} {
+                append text "X${name}_$i [dict get $pins d] [dict get $pins g] [dict get $pins s]\
+                    [dict get $pins b] $model w=[um [dict get $device w]] l=[um [dict get $device l]]\
+                    ng=[dict get $device nf]\n"
+            }
+        }
+        dict for {name cap} [dict get $sizing caps] {
+            if {[dict get $cap stage] ne $stage} {
+                continue
+            }
+            set pins [dict get $cap pins]
+            append text "* $name: [dict get $cap role]\n"
+            for {set i 1} {$i <= [dict get $cap count]} {incr i} {
+                append text "X${name}_$i [dict get $pins top] [dict get $pins bottom] cap_cmim\
+                    w=[um [dict get $cap unit w]] l=[um [dict get $cap unit l]]\n"
+            }
+        }
+        append text ".ends ${top}_$stage\n"
+    }
+
+    append text "\n.subckt $top [join $ports]\n"
+    foreach stage $stages {
+        set stage_ports [stage_ports $sizing $stage]
+        append text "X[string toupper $stage] [join $stage_ports] ${top}_$stage\n"
+    }
+    append text ".ends $top\n"
+    return $text
+}
+
+# COMMAND
+
+proc netlist::sizing_path {name} {
+    variable root
+    return [file join $root sizing $name.tcl]
+}
+
+proc netlist::cli_netlist {args} {
+    variable root
+    variable top
+    if {[llength $args] != 1} {
+        fail "usage: notaffa netlist TARGET"
+    }
+    package require notaffa::target
+    set target [target::read [lindex $args 0]]
+    set name [dict get $target name]
+    set path sizing/$name.tcl
+    set sizing [check $path [read_dict [file join $root $path]]]
+    if {[dict get $sizing target] ne $name} {
+        fail "$path: target [shown [dict get $sizing target]] is not $name"
+    }
+
+    set folder [file join $root build $name]
+    file mkdir $folder
+    set output [file join $folder $top.spice]
+    set channel [open $output.part w]
+    puts -nonewline $channel [write $sizing]
+    close $channel
+    file rename -force $output.part $output
+    return "wrote build/$name/$top.spice"
+}
