@@ -7,7 +7,10 @@ namespace eval netlist {
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable device_keys {stage role type w l nf count pins id gmid lookup}
     variable cap_keys {stage role unit count pins c}
-    variable finger_max 10.0            ;# um, widest finger the layout draws
+    variable strategies {butterworth lowpower}
+    variable corners {tt ss ff sf fs}
+    variable finger_max 10              ;# um, widest finger the layout draws
+    variable finger_min 0.15            ;# um, nmos_minW and pmos_minW of the kit
     variable length_min 0.13            ;# um
     variable unit_min 1.14              ;# um, side of the smallest cap_cmim
     variable stage_order {bias input second output compensation}
@@ -29,9 +32,10 @@ proc netlist::shown {text} {
 
 # NUMBERS
 
+# A leading zero is refused because expr reads 010 as octal and fails on 08.
 proc netlist::number {where text} {
     if {![string is double -strict $text]
-            || ![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
+            || ![regexp {^[+-]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]} {
         fail "$where: [shown $text] is not a number"
     }
     return [expr {double($text)}]
@@ -60,9 +64,12 @@ proc netlist::um {text} {
 
 # READING
 
-proc netlist::read_dict {path} {
+proc netlist::read_dict {path {where ""}} {
+    if {$where eq ""} {
+        set where $path
+    }
     if {![file isfile $path]} {
-        fail "$path: no such sizing file"
+        fail "$where: no such sizing file"
     }
     set channel [open $path]
     set text [read $channel]
@@ -76,12 +83,29 @@ proc netlist::read_dict {path} {
         }
     }
     if {[catch {dict size $body}]} {
-        fail "$path: not a Tcl dict"
+        fail "$where: not a Tcl dict"
     }
     return $body
 }
 
+# Tcl's dict commands keep the last of two equal keys, so a key given twice
+# is refused here rather than dropped without a word.
+proc netlist::pairs {where value} {
+    if {![string is list $value] || [llength $value] % 2} {
+        fail "$where: not a dict"
+    }
+    set seen {}
+    foreach {key item} $value {
+        if {$key in $seen} {
+            fail "$where: [shown $key] given twice"
+        }
+        lappend seen $key
+    }
+    return $value
+}
+
 proc netlist::require {where dict keys} {
+    pairs $where $dict
     foreach key $keys {
         if {![dict exists $dict $key]} {
             fail "$where: no key '$key'"
@@ -92,6 +116,14 @@ proc netlist::require {where dict keys} {
             fail "$where: unknown key [shown $key]"
         }
     }
+}
+
+# Names and roles go into the netlist's comment lines.
+proc netlist::one_line {where text} {
+    if {[regexp {[\n\r]} $text]} {
+        fail "$where: [shown $text] holds a line break"
+    }
+    return $text
 }
 
 proc netlist::net_name {where text} {
@@ -108,19 +140,35 @@ proc netlist::check {path sizing} {
     variable cap_keys
     variable models
     variable finger_max
+    variable finger_min
+    variable strategies
+    variable corners
     variable length_min
     variable unit_min
     variable stage_order
     variable ports
 
     require $path $sizing {target strategy corner temperature ibias stages devices caps}
+    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $sizing target]]} {
+        fail "$path: target: [shown [dict get $sizing target]] is not a target name"
+    }
+    if {[dict get $sizing strategy] ni $strategies} {
+        fail "$path: strategy: [shown [dict get $sizing strategy]] is not [join $strategies { or }]"
+    }
+    if {[dict get $sizing corner] ni $corners} {
+        fail "$path: corner: [shown [dict get $sizing corner]] is not one of [join $corners]"
+    }
+    number "$path: temperature" [dict get $sizing temperature]
+    positive "$path: ibias" [dict get $sizing ibias]
+    foreach part {stages devices caps} {
+        pairs "$path: $part" [dict get $sizing $part]
+    }
+
     dict for {stage data} [dict get $sizing stages] {
         if {$stage ni $stage_order} {
             fail "$path: stages: unknown stage [shown $stage] ([join $stage_order])"
         }
-        if {[catch {dict size $data}] || ![dict exists $data current]} {
-            fail "$path: stages $stage: no current"
-        }
+        require "$path: stages $stage" $data {current}
         if {[number "$path: stages $stage current" [dict get $data current]] < 0} {
             fail "$path: stages $stage current: [dict get $data current] is below 0"
         }
@@ -132,10 +180,8 @@ proc netlist::check {path sizing} {
         if {![regexp {^M[A-Z0-9_]*$} $name]} {
             fail "$where: a device name starts with M and is upper case"
         }
-        if {[catch {dict size $device}]} {
-            fail "$where: not a dict"
-        }
         require $where $device $device_keys
+        one_line "$where role" [dict get $device role]
         set stage [dict get $device stage]
         if {![dict exists $sizing stages $stage]} {
             fail "$where: stage [shown $stage] is not in stages"
@@ -150,15 +196,16 @@ proc netlist::check {path sizing} {
         }
         set nf [count "$where nf" [dict get $device nf]]
         count "$where count" [dict get $device count]
-        if {$w / $nf > $finger_max + 1e-9} {
-            fail "$where: fingers of [expr {$w / $nf}] um are wider than $finger_max um"
+        set finger [expr {$w / $nf}]
+        if {$finger > $finger_max + 1e-9} {
+            fail "$where w/nf: a finger of $finger um is wider than $finger_max um"
+        }
+        if {$finger < $finger_min - 1e-9} {
+            fail "$where w/nf: a finger of $finger um is narrower than $finger_min um"
         }
         positive "$where id" [dict get $device id]
         positive "$where gmid" [dict get $device gmid]
         set pins [dict get $device pins]
-        if {[catch {dict size $pins}]} {
-            fail "$where pins: not a dict"
-        }
         require "$where pins" $pins {d g s b}
         dict for {pin net} $pins {
             dict lappend used [net_name "$where pins $pin" $net] $stage
@@ -170,18 +217,13 @@ proc netlist::check {path sizing} {
         if {![regexp {^C[A-Z0-9_]*$} $name]} {
             fail "$where: a capacitor name starts with C and is upper case"
         }
-        if {[catch {dict size $cap}]} {
-            fail "$where: not a dict"
-        }
         require $where $cap $cap_keys
+        one_line "$where role" [dict get $cap role]
         set stage [dict get $cap stage]
         if {![dict exists $sizing stages $stage]} {
             fail "$where: stage [shown $stage] is not in stages"
         }
         set unit [dict get $cap unit]
-        if {[catch {dict size $unit}]} {
-            fail "$where unit: not a dict"
-        }
         require "$where unit" $unit {w l}
         foreach side {w l} {
             if {[positive "$where unit $side" [dict get $unit $side]] < $unit_min} {
@@ -191,9 +233,6 @@ proc netlist::check {path sizing} {
         count "$where count" [dict get $cap count]
         positive "$where c" [dict get $cap c]
         set pins [dict get $cap pins]
-        if {[catch {dict size $pins}]} {
-            fail "$where pins: not a dict"
-        }
         require "$where pins" $pins {top bottom}
         dict for {pin net} $pins {
             dict lappend used [net_name "$where pins $pin" $net] $stage
@@ -327,7 +366,7 @@ proc netlist::cli_netlist {args} {
     set target [target::read [lindex $args 0]]
     set name [dict get $target name]
     set path sizing/$name.tcl
-    set sizing [check $path [read_dict [file join $root $path]]]
+    set sizing [check $path [read_dict [file join $root $path] $path]]
     if {[dict get $sizing target] ne $name} {
         fail "$path: target [shown [dict get $sizing target]] is not $name"
     }
