@@ -4,6 +4,7 @@ namespace eval target {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable keys {name supply load strategy pm_target gbw_min corners temperature ibias}
     variable mos_corners {tt ss ff sf fs}
+    variable passive_corners {typ bcs wcs}  ;# sections res_* and cap_* of the kit's corner libraries
     variable strategies {butterworth lowpower}
     variable vds_max 1.5                ;# V, header of the kit's cornerMOSlv.lib
     variable command_limit 10000
@@ -403,6 +404,7 @@ proc target::toml_string {key text} {
 # table header, and every other line in it must be a key that is known.
 proc target::locked {file} {
     variable mos_corners
+    variable passive_corners
 
     set where $file
     if {![file isfile $file]} {
@@ -493,7 +495,7 @@ proc target::locked {file} {
     set corners {}
     set names {}
     foreach {start block} $blocks {
-        foreach key {name process vdd temp params} {
+        foreach key {name process vdd temp res cap params} {
             if {![dict exists $block $key]} {
                 fail "$where:$start: corner block has no $key"
             }
@@ -510,8 +512,14 @@ proc target::locked {file} {
         if {$process ni $mos_corners} {
             fail "$where:$start: corner [shown $name]: process [shown $process] is not one of $mos_corners"
         }
+        foreach key {res cap} {
+            if {[dict get $block $key] ni $passive_corners} {
+                fail "$where:$start: corner [shown $name]: $key [shown [dict get $block $key]] is not one of $passive_corners"
+            }
+        }
         lappend corners [dict create name $name mos $process vdd [dict get $block vdd] \
-            temp [dict get $block temp] ibias [dict get $block params iref]]
+            temp [dict get $block temp] ibias [dict get $block params iref] \
+            res [dict get $block res] cap [dict get $block cap]]
     }
     return $corners
 }

@@ -277,16 +277,21 @@ test target-corners-one-temperature {one temperature is both tmin and tmax} -bod
 
 # LOCKED CORNERS
 
-set locked_corners [list {*}{{name tt mos tt vdd 1.2 temp 27 ibias 5.0e-6}
-    {name slow_cold mos ss vdd 1.08 temp -40 ibias 4.25e-6}
-    {name slow_hot mos ss vdd 1.08 temp 125 ibias 4.25e-6}
-    {name slow_hot_lowcap mos ss vdd 1.08 temp 125 ibias 4.25e-6}
-    {name fast_hot mos ff vdd 1.32 temp 125 ibias 5.75e-6}
-    {name fast_cold mos ff vdd 1.32 temp -40 ibias 5.75e-6}}]
+set locked_corners [list {*}{{name tt mos tt vdd 1.2 temp 27 ibias 5.0e-6 res typ cap typ}
+    {name slow_cold mos ss vdd 1.08 temp -40 ibias 4.25e-6 res wcs cap wcs}
+    {name slow_hot mos ss vdd 1.08 temp 125 ibias 4.25e-6 res wcs cap wcs}
+    {name slow_hot_lowcap mos ss vdd 1.08 temp 125 ibias 4.25e-6 res bcs cap bcs}
+    {name fast_hot mos ff vdd 1.32 temp 125 ibias 5.75e-6 res bcs cap bcs}
+    {name fast_cold mos ff vdd 1.32 temp -40 ibias 5.75e-6 res bcs cap bcs}}]
 
 test target-locked-signoff {the sign-off limits hold six corners} -body {
     from_root {target::locked signoff/affc.limits.toml}
 } -result [list ok $locked_corners]
+
+test target-locked-passive {each corner names its resistor and capacitor corners, lowcap with bcs after slow_hot with wcs} -body {
+    lassign [from_root {target::locked signoff/affc.limits.toml}] outcome corners
+    list $outcome [lmap corner $corners {list [dict get $corner name] [dict get $corner res] [dict get $corner cap]}]
+} -result {ok {{tt typ typ} {slow_cold wcs wcs} {slow_hot wcs wcs} {slow_hot_lowcap bcs bcs} {fast_hot bcs bcs} {fast_cold bcs bcs}}}
 
 test target-locked-reversed {corner blocks in reverse order read in reverse order} -body {
     locked_case locked_reversed
@@ -304,6 +309,9 @@ foreach {name message} {
     locked_twice       {:40: temp given twice in one corner block}
     locked_unknown_key {:63: unparsed line in a corner block (unknown key corner_temp): 'corner_temp = -40'}
     locked_none        {: no [[corner]] blocks}
+    locked_no_cap      {:35: corner block has no cap}
+    locked_res_nokit   {:45: corner 'fast_hot': res 'nokit' is not one of typ bcs wcs}
+    locked_cap_nokit   {:15: corner 'slow_cold': cap 'nokit' is not one of typ bcs wcs}
 } {
     test target-locked-refuse-$name "$name.toml is refused" -body {
         locked_case $name
