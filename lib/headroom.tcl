@@ -1,0 +1,254 @@
+package provide notaffa::headroom 1.0
+package require notaffa::target
+package require notaffa::netlist
+package require notaffa::results
+
+namespace eval headroom {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable levels {-0.15 0.15}        ;# V, input at VDD/2 + vcm
+    variable limit 0.050                ;# V, least |vds| - |vdss| of every device
+    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+
+    # ngspice writes these two notes on stderr when the operating point
+    # needs gmin stepping, as in both outputs in tests/fixtures/headroom.
+    # results::figures does not take them yet, so they are dropped here,
+    # whole lines only, before it reads the rest.
+    variable gmin_notes {
+        {Note: Starting dynamic gmin stepping}
+        {Note: Dynamic gmin stepping completed}
+    }
+}
+
+proc headroom::fail {message} {
+    throw NOTAFFA $message
+}
+
+# INSTANCES
+
+# Every repeated instance of every device as {NAME_i stage type}, in the
+# order of the sizing dict
+proc headroom::instances {sizing} {
+    set result {}
+    dict for {name device} [dict get $sizing devices] {
+        for {set i 1} {$i <= [dict get $device count]} {incr i} {
+            lappend result [list ${name}_$i [dict get $device stage] [dict get $device type]]
+        }
+    }
+    return $result
+}
+
+# ngspice let names cannot hold dots, so each figure gets a flat name.
+proc headroom::figure_name {instance field} {
+    return [string tolower $instance]_$field
+}
+
+proc headroom::vector {instance stage type field} {
+    variable models
+    set model [dict get $models $type]
+    return "@n.xdut.x$stage.x[string tolower $instance].n$model\[$field\]"
+}
+
+# DECK
+
+proc headroom::level_label {level} {
+    return [format %+.2f $level]
+}
+
+proc headroom::deck {corner level instances netlist} {
+    set label [level_label $level]
+    set text "* headroom: affc as a follower at [dict get $corner name], vcm $label V\n"
+    append text ".lib cornerMOSlv.lib mos_[dict get $corner mos]\n"
+    append text ".lib cornerCAP.lib cap_[dict get $corner cap]\n"
+    append text ".temp [dict get $corner temp]\n"
+    append text ".param vdd=[dict get $corner vdd] iref=[dict get $corner ibias] vcm=$level\n"
+    append text ".include $netlist\n"
+    append text {
+XDUT inp out out ib vdd 0 affc
+
+VDD vdd 0 {vdd}
+IREF 0 ib {iref}
+VINP inp 0 {vdd/2 + vcm}
+
+* load to mid-rail
+VMID mid 0 {vdd/2}
+RL out mid 25k
+CL out mid 100p
+
+.control
+op
+}
+    foreach item $instances {
+        lassign $item instance stage type
+        set names {}
+        foreach field {vds vdss} {
+            set name [figure_name $instance $field]
+            append text "let $name = [vector $instance $stage $type $field]\n"
+            lappend names $name
+        }
+        append text "print [join $names]\n"
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# MARGINS
+
+# Margin |vds| - |vdss| in V of each instance, from the output of a deck
+proc headroom::margins {deck text instances} {
+    variable gmin_notes
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {$line ni $gmin_notes} {
+            lappend kept $line
+        }
+    }
+    set text [join $kept \n]
+
+    set names {}
+    foreach instance $instances {
+        if {[dict exists $names [figure_name $instance vds]]} {
+            fail "$deck: instance $instance asked for twice"
+        }
+        foreach field {vds vdss} {
+            dict set names [figure_name $instance $field] $instance
+        }
+    }
+    set figures [results::figures $deck $text [dict keys $names]]
+
+    # A figure of no asked instance means the deck and the list differ.
+    foreach line $kept {
+        regsub $::results::progress $line {} line
+        set figure [results::figure_line $line]
+        if {[llength $figure] && ![dict exists $names [lindex $figure 0]]} {
+            fail "$deck: ngspice printed [lindex $figure 0], which belongs to no asked instance"
+        }
+    }
+
+    set margins {}
+    foreach instance $instances {
+        set vds [dict get $figures [figure_name $instance vds]]
+        set vdss [dict get $figures [figure_name $instance vdss]]
+        dict set margins $instance [expr {abs($vds) - abs($vdss)}]
+    }
+    return $margins
+}
+
+# The instance with the least margin and its margin; the first one wins a tie
+proc headroom::least {margins} {
+    if {[dict size $margins] == 0} {
+        fail "no margins to pick the least from"
+    }
+    set found ""
+    dict for {instance margin} $margins {
+        if {$found eq "" || $margin < $least} {
+            set found $instance
+            set least $margin
+        }
+    }
+    return [list $found $least]
+}
+
+# REPORT
+
+proc headroom::millivolts {volts} {
+    return [format %.1f [expr {$volts * 1e3}]]
+}
+
+# Table of the least margin at each point {corner level margins}, and the
+# number of points where some device is below the limit
+proc headroom::report {title points} {
+    variable limit
+    set row "%-16s %-8s %-9s %s"
+    set lines [list $title [string trimright [format $row corner {vcm (V)} device {margin (mV)}]]]
+    set floor [format %g [expr {$limit * 1e3}]]
+    set misses 0
+    set worst {}
+    foreach point $points {
+        lassign $point corner level margins
+        lassign [least $margins] instance margin
+        set line [format $row $corner [level_label $level] $instance [millivolts $margin]]
+        if {$margin < $limit} {
+            incr misses
+            append line "  below $floor mV"
+        }
+        lappend lines $line
+        if {![llength $worst] || $margin < [lindex $worst 2]} {
+            set worst [list $corner [level_label $level] $margin $instance]
+        }
+    }
+    if {![llength $worst]} {
+        fail "no operating points to report"
+    }
+    lassign $worst corner level margin instance
+    if {$misses} {
+        lappend lines "headroom: $misses below $floor mV (of [llength $points] operating points)"
+    } else {
+        lappend lines "headroom: every device keeps $floor mV, least margin [millivolts $margin] mV ($instance at $corner, vcm $level V)"
+    }
+    return [list [join $lines \n] $misses]
+}
+
+# COMMAND
+
+proc headroom::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc headroom::cli_headroom {args} {
+    variable root
+    variable levels
+
+    if {[llength $args] != 1} {
+        fail "usage: notaffa headroom TARGET"
+    }
+    set target [target::read [lindex $args 0]]
+    set name [dict get $target name]
+    set path sizing/$name.tcl
+    if {![file isfile [file join $root $path]]} {
+        fail "$path: no such sizing file"
+    }
+    set sizing [netlist::check $path [netlist::read_dict [file join $root $path]]]
+    if {[dict get $sizing target] ne $name} {
+        fail "$path: target '[dict get $sizing target]' is not $name"
+    }
+
+    # A netlist written from older sizes would measure the wrong circuit.
+    set netlist build/$name/affc.spice
+    if {![file isfile [file join $root $netlist]]} {
+        fail "$netlist: no such netlist (run make netlist)"
+    }
+    if {[read_text [file join $root $netlist]] ne [netlist::write $sizing]} {
+        fail "$netlist: not the netlist of $path (run make netlist)"
+    }
+
+    set corners [target::locked [file join $root signoff affc.limits.toml]]
+    set instances [instances $sizing]
+    set names [lmap item $instances {lindex $item 0}]
+
+    set points {}
+    foreach corner $corners {
+        foreach level $levels {
+            set folder [file join $root build $name headroom [dict get $corner name]_[level_label $level]]
+            file delete -force $folder
+            file mkdir $folder
+            set channel [open [file join $folder headroom.cir] w]
+            puts -nonewline $channel [deck $corner $level $instances ../../affc.spice]
+            close $channel
+
+            set output [results::simulate $folder headroom.cir]
+            set deck [string range $folder [string length $root/] end]/headroom.cir
+            lappend points [list [dict get $corner name] $level [margins $deck $output $names]]
+        }
+    }
+
+    set title "headroom of $name: least |vds| - |vdss| over [llength $names] device instances"
+    lassign [report $title $points] text misses
+    if {$misses} {
+        fail $text
+    }
+    return $text
+}
