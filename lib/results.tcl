@@ -5,7 +5,8 @@ namespace eval results {
 
     # NGSPICE OUTPUT FORMS
     # Every pattern below matched a line that ngspice-45 printed for one of
-    # the decks in tests/cases/results (the runs are named under the list).
+    # the decks in tests/cases/results or for a bench (the runs are named
+    # under the list).
     # Any other line fails, because ngspice exits 0 after a failed meas.
     variable forms [string map [list NUMBER $number] {
         blank       {^$}
@@ -30,11 +31,16 @@ namespace eval results {
         text_pages  {^Text \(code\) pages = +NUMBER MB\.$}
         stack       {^Stack = [0-9]+ bytes\.$}
         library     {^Library pages = +NUMBER MB\.$}
+        gmin_start  {^Note: Starting dynamic gmin stepping$}
+        gmin_done   {^Note: Dynamic gmin stepping completed$}
     }]
     # blank mode circuit analysis solver data_rows: every run
     # done: op dc ac tran fall
     # initial initial_rule node_header node_rule: tran tranmeas fall
     # measures and the sizes and times below it: tranmeas
+    # gmin_start gmin_done: benches/loop.sp and benches/supply.sp at every
+    # locked corner on the paper netlist of 6f70154, as
+    # tests/cases/loop_check/record.tcl recorded them in tests/fixtures/results/benches
 
     # Node rows of the initial transient solution (tran tranmeas fall), taken
     # only between the node_rule line and the next blank line.

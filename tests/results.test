@@ -6,7 +6,9 @@ lappend auto_path [file join $root lib]
 package require notaffa::results
 
 # The fixtures are the ngspice.out and wrdata files of the decks in
-# tests/cases/results, as tests/cases/results/record.tcl copies them.
+# tests/cases/results, as tests/cases/results/record.tcl copies them. Those
+# in benches are the loop and supply benches at every locked corner, as
+# tests/cases/loop_check/record.tcl copies them.
 set cases [file join $root tests cases results]
 set fixtures [file join $root tests fixtures results]
 set runs [file join $root build tests results]
@@ -212,6 +214,73 @@ test results-figures-progress-garbled {progress run into a line of no known form
     results::figures progress.cir $text {points}
 } -returnCodes error -errorCode NOTAFFA \
     -result {progress.cir: ngspice line of no known form ' Reference value :  1.20580e+00points : 145211' (figures asked: points)}
+
+# Corners and offsets of the bench fixtures
+set bench_runs {}
+foreach corner {tt slow_cold slow_hot slow_hot_lowcap fast_hot fast_cold} {
+    foreach vcm {-0.15 0 0.15} {
+        lappend bench_runs loop_${corner}_$vcm
+    }
+    lappend bench_runs supply_$corner
+}
+
+test results-figures-gmin {both benches print their gmin stepping notes} -body {
+    set counts {}
+    foreach name {loop_tt_0 supply_tt} {
+        set text [fixture benches/$name.out]
+        lappend counts $name [regexp -all -line {^Note: Starting dynamic gmin stepping$} $text] \
+            [regexp -all -line {^Note: Dynamic gmin stepping completed$} $text]
+    }
+    set counts
+} -result {loop_tt_0 2 2 supply_tt 1 1}
+
+test results-figures-benches {every bench run at every locked corner has its figures, but one} -body {
+    set taken {}
+    foreach name $bench_runs {
+        set figures [expr {[string match loop_* $name] ? {gain_db gbw_mhz pm_deg} : {iq_ua}}]
+        if {[catch {results::figures $name [fixture benches/$name.out] $figures} message]} {
+            lappend taken $name $message
+        } else {
+            lappend taken $name [dict keys $message]
+        }
+    }
+    set taken
+} -result [string map {"\n    " " "} {loop_tt_-0.15 {gain_db gbw_mhz pm_deg} loop_tt_0 {gain_db gbw_mhz pm_deg}
+    loop_tt_0.15 {gain_db gbw_mhz pm_deg} supply_tt iq_ua
+    loop_slow_cold_-0.15 {gain_db gbw_mhz pm_deg} loop_slow_cold_0 {gain_db gbw_mhz pm_deg}
+    loop_slow_cold_0.15 {gain_db gbw_mhz pm_deg} supply_slow_cold iq_ua
+    loop_slow_hot_-0.15 {gain_db gbw_mhz pm_deg} loop_slow_hot_0 {gain_db gbw_mhz pm_deg}
+    loop_slow_hot_0.15 {gain_db gbw_mhz pm_deg} supply_slow_hot iq_ua
+    loop_slow_hot_lowcap_-0.15 {gain_db gbw_mhz pm_deg} loop_slow_hot_lowcap_0 {gain_db gbw_mhz pm_deg}
+    loop_slow_hot_lowcap_0.15 {gain_db gbw_mhz pm_deg} supply_slow_hot_lowcap iq_ua
+    loop_fast_hot_-0.15 {gain_db gbw_mhz pm_deg} loop_fast_hot_0 {gain_db gbw_mhz pm_deg}
+    loop_fast_hot_0.15 {loop_fast_hot_0.15: ngspice printed 'Error: measure  gbw_hz  when(WHEN) : out of interval' (figures asked: gain_db gbw_mhz pm_deg)}
+    supply_fast_hot iq_ua
+    loop_fast_cold_-0.15 {gain_db gbw_mhz pm_deg} loop_fast_cold_0 {gain_db gbw_mhz pm_deg}
+    loop_fast_cold_0.15 {gain_db gbw_mhz pm_deg} supply_fast_cold iq_ua}]
+
+test results-figures-bench-tt {the loop bench figures at tt} -body {
+    results::figures loop.sp [fixture benches/loop_tt_0.out] {gain_db gbw_mhz pm_deg}
+} -result {gain_db 7.683443e+01 gbw_mhz 1.653657e+00 pm_deg 4.337230e+01}
+
+test results-figures-bench-measfail {without its Error lines the failed bench meas leaves lines of no known form} -body {
+    results::figures loop.sp [drop_lines [fixture benches/loop_fast_hot_0.15.out] Error] {gain_db}
+} -returnCodes error -errorCode NOTAFFA \
+    -result {loop.sp: ngspice line of no known form ' meas ac gbw_hz when loop_db=0 failed!' (figures asked: gain_db)}
+
+test results-figures-gmin-tail {a gmin note with more after it is of no known form} -body {
+    set text [string map {"Note: Dynamic gmin stepping completed\n" "Note: Dynamic gmin stepping completed after 3 steps\n"} \
+        [fixture benches/supply_tt.out]]
+    results::figures supply.sp $text {iq_ua}
+} -returnCodes error -errorCode NOTAFFA \
+    -result {supply.sp: ngspice line of no known form 'Note: Dynamic gmin stepping completed after 3 steps' (figures asked: iq_ua)}
+
+test results-figures-gmin-other {a gmin note of another wording is of no known form} -body {
+    set text [string map {"Note: Starting dynamic gmin stepping\n" "Note: Starting true gmin stepping\n"} \
+        [fixture benches/supply_tt.out]]
+    results::figures supply.sp $text {iq_ua}
+} -returnCodes error -errorCode NOTAFFA \
+    -result {supply.sp: ngspice line of no known form 'Note: Starting true gmin stepping' (figures asked: iq_ua)}
 
 # SIMULATE
 test results-simulate-1 {a real run returns the output it leaves in ngspice.out} -body {
