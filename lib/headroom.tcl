@@ -9,14 +9,6 @@ namespace eval headroom {
     variable limit 0.050                ;# V, least |vds| - |vdss| of every device
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
 
-    # ngspice writes these two notes on stderr when the operating point
-    # needs gmin stepping, as in both outputs in tests/fixtures/headroom.
-    # results::figures does not take them yet, so they are dropped here,
-    # whole lines only, before it reads the rest.
-    variable gmin_notes {
-        {Note: Starting dynamic gmin stepping}
-        {Note: Dynamic gmin stepping completed}
-    }
 }
 
 proc headroom::fail {message} {
@@ -26,10 +18,15 @@ proc headroom::fail {message} {
 # INSTANCES
 
 # Every repeated instance of every device as {NAME_i stage type}, in the
-# order of the sizing dict
+# order of the sizing dict. A diode-connected device (drain on its own gate
+# net) is left out: it is saturated by construction, and PSP's vdss of a
+# weak-inversion diode at 125 C is above its VGS (MB0 at fast_hot).
 proc headroom::instances {sizing} {
     set result {}
     dict for {name device} [dict get $sizing devices] {
+        if {[dict get $device pins d] eq [dict get $device pins g]} {
+            continue
+        }
         for {set i 1} {$i <= [dict get $device count]} {incr i} {
             lappend result [list ${name}_$i [dict get $device stage] [dict get $device type]]
         }
@@ -95,16 +92,7 @@ op
 
 # Margin |vds| - |vdss| in V of each instance, from the output of a deck
 proc headroom::margins {deck text instances} {
-    variable gmin_notes
-
-    set kept {}
-    foreach line [split $text \n] {
-        if {$line ni $gmin_notes} {
-            lappend kept $line
-        }
-    }
-    set text [join $kept \n]
-
+    set kept [split $text \n]
     set names {}
     foreach instance $instances {
         if {[dict exists $names [figure_name $instance vds]]} {
@@ -245,7 +233,16 @@ proc headroom::cli_headroom {args} {
         }
     }
 
+    set diodes {}
+    dict for {device data} [dict get $sizing devices] {
+        if {[dict get $data pins d] eq [dict get $data pins g]} {
+            lappend diodes $device
+        }
+    }
     set title "headroom of $name: least |vds| - |vdss| over [llength $names] device instances"
+    if {[llength $diodes]} {
+        append title "\ndiode-connected, left out: [join $diodes]"
+    }
     lassign [report $title $points] text misses
     if {$misses} {
         fail $text
