@@ -37,8 +37,10 @@ First review
      - Input pair at about 3 uA a side and gm/ID of 16 or more, feedback
        stage at about 10 uA. Sizing holds 0.15 V or more across the tail and
        sink devices at slow_cold.
-     - step 5 (sizing headroom test at slow_cold), step 8 (operating point
-       at every corner)
+     - ``bin/notaffa headroom`` and ``tests/headroom.test``
+       headroom-paper-keeps (every device that is not diode-connected keeps
+       50 mV at every locked corner and both step levels); step 5 (sizing
+       headroom test)
    * - R2
      - With a fixed cascode bias on the NMOS pair no bias value works at
        both slow_cold and fast_hot over the 0.3 V step.
@@ -46,7 +48,8 @@ First review
      - The cascode bias follows the input common mode, or the stage is
        folded. Every device keeps 50 mV of VDS - VDSAT at every corner and
        both step levels, and V1 stays at 0.58 V or more at slow_cold.
-     - step 5 (saturation test at both step levels), step 6 (step bench)
+     - ``bin/notaffa headroom`` at both step levels (the stage is folded,
+       see F1); step 5 (saturation test in sizing), step 6 (step bench)
    * - R3
      - In the follower connection of the feedback stage, w0 and Q do not
        depend on gma or Ca, so the paper's relations cannot come from it.
@@ -72,8 +75,8 @@ First review
      - slow_hot uses wcs passives and slow_hot_lowcap uses bcs. Tables are
        characterised over temperature. gm1/Ca is sized for 1.75 MHz at tt.
      - ``tests/gmid_check.test`` gmid_check-temp-order and
-       gmid_check-temp-taken (tables at -40, 27 and 125 C); step 8 (loop
-       bench at slow_hot)
+       gmid_check-temp-taken (tables at -40, 27 and 125 C); signoff
+       gbw/schematic at slow_hot; step 8 (loop bench after extraction)
    * - R6
      - A sizing that applies the Butterworth conditions while reporting
        lowpower agrees with its own ``.pz`` run and passes every row.
@@ -101,7 +104,8 @@ First review
      - minor
      - Output stage budgeted at 20 dB from gm3 alone. Stages 1 and 2 sized
        for 80 dB at tt. Sizing checks the gain at every corner.
-     - step 8 (loop bench at slow_hot and fast_hot)
+     - signoff dc_gain/schematic at every locked corner and input level;
+       step 8 (loop bench after extraction)
    * - R9
      - MIM arrays with a dummy ring and the kit's MIM spacing and Metal5
        enclosure need far more than the first area budget.
@@ -184,7 +188,9 @@ Second review
      - serious
      - The crossings run the loop and step benches, add ss and ff at -40 C
        with bcs passives, and run first on the schematic at step 6.
-     - step 6 (schematic crossings), step 12; row notaffa:crossings
+     - ``doc/crossings.rst`` (loop and supply benches on the schematic at
+       the crossings); step 12 (step bench and extracted layout); row
+       notaffa:crossings
    * - S3
      - The target has no bandwidth key, so the 2.0 MHz is fixed in the
        code, and a chip that needs another speed is sized wrongly without a
@@ -224,7 +230,71 @@ Second review
      - The step runs from mid-rail - 0.15 V to mid-rail + 0.15 V. Sizing,
        the step bench and the datasheet's input range use these levels, and
        the loop gain is checked at both.
-     - step 5, step 6; rows notaffa:sizing and notaffa:benches
+     - signoff loop rows at vcm -0.15, 0 and 0.15 V, ``bin/notaffa
+       headroom`` at both levels; step 5, step 6; rows notaffa:sizing and
+       notaffa:benches
+
+Review of the revised plan
+--------------------------
+
+A third review read the plan after the transistor-level study had changed
+the first stage. Its four cases are below. The figures quoted are from the
+sign-off run at commit 6573387 on the hand-chosen design point
+(``sizing/paper.tcl``), which ``doc/affc.rst`` tabulates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - With the fold's cascode as gma, the V1-side half of the pair's
+       current enters the folding node X1 together with Ca, so the forward
+       zero moves from gma/Ca to 2 gma/Ca. A macro-model without X1
+       over-predicts the phase margin by 9 to 12 deg.
+     - serious
+     - X1 is explicit in the derivation and the macro-model, and the
+       strategies are derived again on that form. A separate common-gate
+       branch for Ca is the fallback.
+     - step 4 (``.pz`` test that removing the pair half from X1 moves the
+       zero by 2), step 6 (prediction check at tt); rows notaffa:pz_check
+       and notaffa:prediction_check. The transistor-level loop bench
+       measures the real structure now (least phase margin 61.6 deg, at
+       fast_cold and vcm +0.15 V).
+   * - V2
+     - A ``.pz`` strategy check that holds gma/gm1, w0/GBW and Q to the
+       ideal strategy fails every clean design, because Ca is solved at
+       the worst corner.
+     - serious
+     - The strategy is held by z/GBW = 2 gma/gm1. Sizing moves Ca and Cm
+       only, never gma/gm1.
+     - step 4 (``.pz`` check and the butterworth_as_lowpower fault). The
+       design point keeps gma/gm1 near 2 at tt, which ``tests/sizing.test``
+       computes from the lookup records.
+   * - V3
+     - The tail cannot be cascoded (0.14 V on its drain at slow_cold with
+       the input at 0.39 V), and a plain tail that moves with its VDS
+       changes gma, which is the fold current minus half the tail.
+     - medium
+     - The tail is the one plain mirror, L of 8 um, and the fold's sources
+       take their current from a cascoded replica of the tail (MTR, MTRC).
+     - ``bin/notaffa headroom`` at slow_cold and vcm -0.15 V (every device
+       keeps 50 mV there, the tail included); signoff
+       phase_margin/schematic at fast_cold, vcm +0.15 V
+   * - V4
+     - gbw_min equal to the 1 MHz row leaves no room for the prediction's
+       error, and the prediction was held only at tt.
+     - medium
+     - gbw_min of 1.15 MHz or more (1.2 for the paper target). The
+       prediction is held at tt, slow_hot (vcm -0.15 V) and fast_cold (vcm
+       +0.15 V).
+     - ``tests/target.test`` target-limit-gbw-min; signoff gbw/schematic
+       (least 1.55 MHz at slow_hot, vcm -0.15 V); step 6 (prediction check
+       at the three corners)
 
 Rules for parts not built yet
 -----------------------------
