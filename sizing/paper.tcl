@@ -7,10 +7,10 @@ corner tt
 temperature 27
 ibias 5e-6
 stages {
-    bias         {current 14.5e-6}
-    input        {current 20e-6}
-    second       {current 6e-6}
-    output       {current 60e-6}
+    bias         {current 14.75e-6}
+    input        {current 22.4e-6}
+    second       {current 5.9e-6}
+    output       {current 49.3e-6}
     compensation {current 0}
 }
 devices {
