@@ -15,7 +15,8 @@ CL out mid 100p
 set norefvalue
 op
 let iq_ua = (i(vref) - i(vdd)) * 1e6
-print iq_ua
+let vos_mv = (v(out) - v(inp)) * 1e3
+print iq_ua vos_mv
 quit
 .endc
 .end
