@@ -17,19 +17,34 @@ proc headroom::fail {message} {
 
 # INSTANCES
 
-# Every repeated instance of every device as {NAME_i stage type}, in the
-# order of the sizing dict. A diode-connected device (drain on its own gate
-# net) is left out: it is saturated by construction, and PSP's vdss of a
+# Names of the diode-connected devices (drain on their own gate net). They
+# are saturated by construction and left out, because PSP's vdss of a
 # weak-inversion diode at 125 C is above its VGS (MB0 at fast_hot).
-proc headroom::instances {sizing} {
+proc headroom::diodes {sizing} {
     set result {}
     dict for {name device} [dict get $sizing devices] {
         if {[dict get $device pins d] eq [dict get $device pins g]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+# Every repeated instance of every other device as {NAME_i stage type}, in
+# the order of the sizing dict
+proc headroom::instances {sizing} {
+    set diodes [diodes $sizing]
+    set result {}
+    dict for {name device} [dict get $sizing devices] {
+        if {$name in $diodes} {
             continue
         }
         for {set i 1} {$i <= [dict get $device count]} {incr i} {
             lappend result [list ${name}_$i [dict get $device stage] [dict get $device type]]
         }
+    }
+    if {![llength $result]} {
+        fail "every device is diode-connected, so no instance is left to check"
     }
     return $result
 }
@@ -139,6 +154,16 @@ proc headroom::least {margins} {
 
 # REPORT
 
+proc headroom::title {name sizing} {
+    set count [llength [instances $sizing]]
+    set text "headroom of $name: least |vds| - |vdss| over $count device instances"
+    set diodes [diodes $sizing]
+    if {[llength $diodes]} {
+        append text "\ndiode-connected, left out: [join $diodes]"
+    }
+    return $text
+}
+
 proc headroom::millivolts {volts} {
     return [format %.1f [expr {$volts * 1e3}]]
 }
@@ -233,17 +258,7 @@ proc headroom::cli_headroom {args} {
         }
     }
 
-    set diodes {}
-    dict for {device data} [dict get $sizing devices] {
-        if {[dict get $data pins d] eq [dict get $data pins g]} {
-            lappend diodes $device
-        }
-    }
-    set title "headroom of $name: least |vds| - |vdss| over [llength $names] device instances"
-    if {[llength $diodes]} {
-        append title "\ndiode-connected, left out: [join $diodes]"
-    }
-    lassign [report $title $points] text misses
+    lassign [report [title $name $sizing] $points] text misses
     if {$misses} {
         fail $text
     }

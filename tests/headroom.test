@@ -58,13 +58,59 @@ proc corner {name} {
 
 # INSTANCES
 
-test headroom-instances-count {every repeat of every device is an instance, 141 for the recorded sizing} -body {
+test headroom-instances-count {the recorded sizing has 141 repeats, of which the 16 of its diodes are left out} -body {
     list [llength $names] [lrange $names 0 1] [lindex $names end]
-} -result {141 {MB0_1 MB0_2} MN3_8}
+} -result {125 {MTR_1 MTR_2} MN3_8}
+
+test headroom-instances-diodes {the diodes of the recorded sizing are MB0 (8), MPR (5), MNCT, MPCP and MN2D} -body {
+    list [headroom::diodes $recorded] [lsearch -all -inline -regexp $names {^(MB0|MPR|MNCT|MPCP|MN2D)_}]
+} -result {{MB0 MPR MNCT MPCP MN2D} {}}
 
 test headroom-instances-stage {an instance carries its stage and type} -body {
     lsearch -inline -index 0 [headroom::instances $recorded] MPC1_6
 } -result {MPC1_6 input pmos}
+
+# The recorded sizing with the drain of MTRC (gate VCN, source RT, bulk VSS)
+# moved to another net
+proc moved_drain {net} {
+    set sizing $::recorded
+    dict set sizing devices MTRC pins d $net
+    netlist::check moved_drain $sizing
+}
+
+foreach {name net result} {
+    gate        VCN {123 {MB0 MTRC MPR MNCT MPCP MN2D} {MTR_8 MPN_1}}
+    source      RT  {125 {MB0 MPR MNCT MPCP MN2D} {MTR_8 MTRC_1}}
+    bulk        VSS {125 {MB0 MPR MNCT MPCP MN2D} {MTR_8 MTRC_1}}
+    other_gate  VCP {125 {MB0 MPR MNCT MPCP MN2D} {MTR_8 MTRC_1}}
+} {
+    test headroom-instances-drain-$name "MTRC with its drain on $net is [expr {$name eq "gate" ? "a diode and left out" : "kept"}]" -body {
+        set sizing [moved_drain $net]
+        set kept [lmap item [headroom::instances $sizing] {lindex $item 0}]
+        set at [lsearch $kept MTR_8]
+        list [llength $kept] [headroom::diodes $sizing] [lrange $kept $at [expr {$at + 1}]]
+    } -result $result
+}
+
+test headroom-instances-all-diodes {a sizing dict of diodes only leaves nothing to check and fails} -body {
+    set sizing [netlist::check all_diodes.tcl [netlist::read_dict [file join $cases all_diodes.tcl]]]
+    list [headroom::diodes $sizing] [outcome {headroom::instances $sizing}] \
+        [outcome {headroom::title paper $sizing}]
+} -result {{MB0 MPI MPO} {refused {every device is diode-connected, so no instance is left to check}} {refused {every device is diode-connected, so no instance is left to check}}}
+
+# TITLE
+
+test headroom-title-diodes {the title counts the checked instances and names the diodes left out} -body {
+    split [headroom::title paper $recorded] \n
+} -result {{headroom of paper: least |vds| - |vdss| over 125 device instances} {diode-connected, left out: MB0 MPR MNCT MPCP MN2D}}
+
+test headroom-title-moved-diode {a device made diode-connected is named in the title in dict order} -body {
+    split [headroom::title paper [moved_drain VCN]] \n
+} -result {{headroom of paper: least |vds| - |vdss| over 123 device instances} {diode-connected, left out: MB0 MTRC MPR MNCT MPCP MN2D}}
+
+test headroom-title-no-diodes {without diodes the title is one line} -body {
+    headroom::title paper {devices {MK {stage output type nmos count 3 pins {d OUT g V2 s VSS b VSS}}}}
+} -result {headroom of paper: least |vds| - |vdss| over 3 device instances}
 
 # DECK
 
@@ -83,13 +129,34 @@ test headroom-deck-vectors {each instance gets its vds and vdss under its stage 
     lsearch -all -inline -regexp $lines {^(let|print) }
 } -result {{let mb0_2_vds = @n.xdut.xbias.xmb0_2.nsg13_lv_nmos[vds]} {let mb0_2_vdss = @n.xdut.xbias.xmb0_2.nsg13_lv_nmos[vdss]} {print mb0_2_vds mb0_2_vdss} {let mpc1_3_vds = @n.xdut.xinput.xmpc1_3.nsg13_lv_pmos[vds]} {let mpc1_3_vdss = @n.xdut.xinput.xmpc1_3.nsg13_lv_pmos[vdss]} {print mpc1_3_vds mpc1_3_vdss}}
 
+test headroom-deck-recorded {the deck of the recorded sizing asks for the 125 instances and no diode} -body {
+    set lines [split [headroom::deck [corner tt] -0.15 [headroom::instances $recorded] affc.spice] \n]
+    set asked [lsearch -all -inline -regexp $lines {^let }]
+    list [llength $asked] [llength [lsearch -all -regexp $lines {^print }]] \
+        [lsearch -all -inline -regexp $asked {^let (mb0|mpr|mnct|mpcp|mn2d)_}]
+} -result {250 125 {}}
+
 # PARSING THE RECORDED OUTPUT
 
-test headroom-fixture-tt {the tt output at -0.15 V gives a margin for each of the 141 instances} -body {
+# A recorded output must print exactly the figures that the deck asks for,
+# in the deck's order, or it was recorded from another deck.
+test headroom-fixture-deck {each fixture prints the figures of the recorded deck in order} -body {
+    set deck [split [headroom::deck [corner tt] -0.15 [headroom::instances $recorded] affc.spice] \n]
+    set asked [lmap line [lsearch -all -inline -regexp $deck {^let }] {lindex $line 1}]
+    lmap name {tt_-0.15 fast_hot_+0.15} {
+        set printed [lmap line [lsearch -all -inline -regexp [split [fixture $name.out] \n] { = }] {
+            if {[string match {Doing analysis*} $line]} continue
+            lindex $line 0
+        }]
+        expr {$printed eq $asked}
+    }
+} -result {1 1}
+
+test headroom-fixture-tt {the tt output at -0.15 V gives a margin for each of the 125 instances} -body {
     lassign [margins_of tt.cir [fixture tt_-0.15.out]] status margins
     list $status [dict size $margins] [dict keys $margins] \
-        [format %.7e [dict get $margins MB0_1]] [format %.7e [dict get $margins MPF_1]]
-} -result [list ok 141 $names [format %.7e [expr {2.410240e-01 - 1.300501e-01}]] \
+        [format %.7e [dict get $margins MTR_1]] [format %.7e [dict get $margins MPF_1]]
+} -result [list ok 125 $names [format %.7e [expr {1.783815e-01 - 1.300501e-01}]] \
     [format %.7e [expr {7.431396e-01 - 1.248290e-01}]]]
 
 test headroom-fixture-tt-least {the least margin of the tt output is MPC1_1 at -189.6 mV} -body {
@@ -102,7 +169,7 @@ test headroom-fixture-fast-hot-least {the least margin of the fast_hot output at
     lassign [margins_of fast_hot.cir [fixture fast_hot_+0.15.out]] status margins
     lassign [headroom::least $margins] instance margin
     list $status [dict size $margins] $instance [headroom::millivolts $margin]
-} -result {ok 141 M1B_1 -445.9}
+} -result {ok 125 M1B_1 -445.9}
 
 test headroom-fixture-gmin-notes {the recorded outputs hold the two gmin stepping notes} -body {
     lmap name {tt_-0.15 fast_hot_+0.15} {llength [lsearch -all [split [fixture $name.out] \n] {Note: *gmin stepping*}]}
@@ -124,20 +191,20 @@ test headroom-parse-garbled {a garbled value fails} -body {
 } -result {refused {tt.cir: ngspice printed mpc1_1_vdss = '1.97.8028e-01', not a finite number}}
 
 test headroom-parse-nan {a value that is not a number fails} -body {
-    margins_of tt.cir [string map {"mb0_1_vds = 2.410240e-01" "mb0_1_vds = nan"} \
+    margins_of tt.cir [string map {"mtr_1_vds = 1.783815e-01" "mtr_1_vds = nan"} \
         [fixture tt_-0.15.out]]
-} -result {refused {tt.cir: ngspice printed mb0_1_vds = 'nan', not a finite number}}
+} -result {refused {tt.cir: ngspice printed mtr_1_vds = 'nan', not a finite number}}
 
 test headroom-parse-empty {an empty value fails} -body {
-    margins_of tt.cir [string map {"mb0_1_vds = 2.410240e-01" "mb0_1_vds ="} \
+    margins_of tt.cir [string map {"mtr_1_vds = 1.783815e-01" "mtr_1_vds ="} \
         [fixture tt_-0.15.out]]
-} -result {refused {tt.cir: ngspice printed mb0_1_vds with no value}}
+} -result {refused {tt.cir: ngspice printed mtr_1_vds with no value}}
 
 test headroom-parse-twice {an instance printed twice fails} -body {
-    set text [string map {"mb0_1_vds = 2.410240e-01\n" "mb0_1_vds = 2.410240e-01\nmb0_1_vds = 2.410240e-01\n"} \
+    set text [string map {"mtr_1_vds = 1.783815e-01\n" "mtr_1_vds = 1.783815e-01\nmtr_1_vds = 1.783815e-01\n"} \
         [fixture tt_-0.15.out]]
     margins_of tt.cir $text
-} -result {refused {tt.cir: ngspice printed mb0_1_vds 2 times}}
+} -result {refused {tt.cir: ngspice printed mtr_1_vds 2 times}}
 
 test headroom-parse-error {an Error line fails} -body {
     set text [string map {"No. of Data Rows" "Error: no such device or model name n.xdut.xinput.xmpc1_7.nsg13_lv_pmos\nNo. of Data Rows"} \
@@ -165,8 +232,14 @@ test headroom-parse-unasked {a printed instance that was not asked for fails} -b
 } -result {refused {tt.cir: ngspice printed mn3_8_vds, which belongs to no asked instance}}
 
 test headroom-parse-asked-twice {an instance asked for twice fails} -body {
-    margins_of tt.cir [fixture tt_-0.15.out] [concat $names MB0_1]
-} -result {refused {tt.cir: instance MB0_1 asked for twice}}
+    margins_of tt.cir [fixture tt_-0.15.out] [concat $names MTR_1]
+} -result {refused {tt.cir: instance MTR_1 asked for twice}}
+
+test headroom-parse-diode {a diode instance that ngspice printed anyway fails} -body {
+    set text [string map {"mtr_1_vds = " "mb0_1_vds = 2.410240e-01\nmb0_1_vdss = 1.300501e-01\nmtr_1_vds = "} \
+        [fixture tt_-0.15.out]]
+    margins_of tt.cir $text
+} -result {refused {tt.cir: ngspice printed mb0_1_vds, which belongs to no asked instance}}
 
 test headroom-parse-pmos-sign {a negative vds and vdss count by their size} -body {
     set text "mpf_1_vds = -7.000000e-01\nmpf_1_vdss = -1.000000e-01\nngspice-45 done\n"
@@ -294,6 +367,17 @@ test headroom-cli-no-sizing {a target without a sizing dict is refused} -setup {
     file copy -force [file join $runs paper_sizing_saved.tcl] [file join $tree sizing paper.tcl]
 } -result {1 {} {notaffa: sizing/paper.tcl: no such sizing file}}
 
+test headroom-cli-all-diodes {a sizing dict of diodes only fails before any deck is run} -setup {
+    file delete -force [file join $tree build]
+    file copy -force [file join $tree sizing paper.tcl] [file join $runs paper_sizing_saved.tcl]
+    file copy -force [file join $cases all_diodes.tcl] [file join $tree sizing paper.tcl]
+    tree_notaffa netlist targets/paper.tcl
+} -body {
+    list {*}[tree_notaffa headroom targets/paper.tcl] [file exists [file join $tree build paper headroom]]
+} -cleanup {
+    file copy -force [file join $runs paper_sizing_saved.tcl] [file join $tree sizing paper.tcl]
+} -result {1 {} {notaffa: every device is diode-connected, so no instance is left to check} 0}
+
 # PAPER
 
 # The twelve operating points of paper, run once through bin/notaffa from
@@ -341,6 +425,14 @@ test headroom-paper-points {headroom of paper prints a row for every locked corn
     list [expr {$status in {0 1}}] [string match {headroom of paper: least |vds| - |vdss| over * device instances} $title] \
         [string match {headroom: *} $final] $points
 } -result {1 1 1 {{tt -0.15} {tt +0.15} {slow_cold -0.15} {slow_cold +0.15} {slow_hot -0.15} {slow_hot +0.15} {slow_hot_lowcap -0.15} {slow_hot_lowcap +0.15} {fast_hot -0.15} {fast_hot +0.15} {fast_cold -0.15} {fast_cold +0.15}}}
+
+test headroom-paper-title {the title of paper counts its checked instances and names its diodes} -body {
+    lassign [paper_run] status output errors
+    set text [expr {$status == 0 ? $output : [regsub {^notaffa: } $errors {}]}]
+    set sizing [netlist::check sizing/paper.tcl [netlist::read_dict [file join $root sizing paper.tcl]]]
+    list [expr {[join [lrange [split $text \n] 0 1] \n] eq [headroom::title paper $sizing]}] \
+        [expr {"MB0" in [headroom::diodes $sizing]}]
+} -result {1 1}
 
 test headroom-paper-decks {each point has its own run folder with deck and output} -body {
     paper_run
