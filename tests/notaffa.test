@@ -32,9 +32,12 @@ set usage "usage: notaffa STAGE TARGET
        notaffa check TARGET
        notaffa gmid DEVICE L CORNER TEMP GMID \[--vds V\] \[--vsb V\]
        notaffa sweep TABLE
+       notaffa headroom TARGET
 
 Stages (in order): target characterise size predict netlist bench layout views.
-Built so far: target, characterise, check, gmid and sweep. The cells
+Built so far: target, characterise, netlist, check, gmid, sweep and
+headroom. Until the size stage exists, netlist reads the hand-chosen
+sizing/NAME.tcl. The cells
 affc_pair and affc_caparray are drawn from cells/*.dict by `make`."
 
 # HELP
@@ -51,10 +54,38 @@ test notaffa-bare {notaffa without a stage prints the usage and exits 1} -body {
 
 # STAGES
 
-foreach stage {size predict netlist bench layout views} {
+foreach stage {size predict bench layout views} {
     test notaffa-stage-$stage "the planned stage $stage is not built yet" -body {
         notaffa $stage affc
     } -result [list 1 {} "notaffa: stage '$stage' is not built yet"]
+}
+
+# The built words are the ones the usage lists, and each runs its own command.
+proc built_words {} {
+    lassign [notaffa help] status output errors
+    regexp {Built so far: ([^.]*)\.} $output -> words
+    lsort [regsub -all {,|\s+and\s+|\s+} [string trim $words] { }]
+}
+
+test notaffa-built-words {the usage lists target, characterise, netlist, check, gmid, sweep and headroom as built} -body {
+    built_words
+} -result {characterise check gmid headroom netlist sweep target}
+
+test notaffa-built-dispatch {every built word without arguments prints its own usage} -body {
+    lmap word [built_words] {
+        lassign [notaffa $word] status output errors
+        list $word $status [string match "notaffa: usage: notaffa $word *" $errors]
+    }
+} -result {{characterise 1 1} {check 1 1} {gmid 1 1} {headroom 1 1} {netlist 1 1} {sweep 1 1} {target 1 1}}
+
+foreach word {netlist headroom} {
+    test notaffa-built-$word "notaffa $word is built and prints its own usage without a target" -body {
+        notaffa $word
+    } -result [list 1 {} "notaffa: usage: notaffa $word TARGET"]
+
+    test notaffa-built-$word-missing "notaffa $word refuses a target file that is not there" -body {
+        notaffa $word affc
+    } -result {1 {} {notaffa: affc: no such file}}
 }
 
 # UNKNOWN WORDS
