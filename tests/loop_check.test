@@ -181,29 +181,36 @@ proc sense {deg} {
 
 # SUPPLY BRANCHES
 # Operating-point name and type of every instance whose source is VDD
+# Every instance with a source or drain on VDD, as vector and the sign that
+# turns its printed ids into current drawn from VDD. The kit's PSP prints a
+# PMOS's ids positive from source to drain (sign.sp), an NMOS's from drain
+# to source.
 proc vdd_branches {sizing} {
     set branches {}
     dict for {name device} [dict get $sizing devices] {
-        if {[dict get $device pins s] ne "VDD"} {
+        set type [dict get $device type]
+        set pins [dict get $device pins]
+        if {[dict get $pins s] eq "VDD"} {
+            set sign [expr {$type eq "pmos" ? 1 : -1}]
+        } elseif {[dict get $pins d] eq "VDD"} {
+            set sign [expr {$type eq "pmos" ? -1 : 1}]
+        } else {
             continue
         }
         set stage [string tolower [dict get $device stage]]
-        set type [dict get $device type]
         set model [dict get $::models $type]
         for {set i 1} {$i <= [dict get $device count]} {incr i} {
-            lappend branches "@n.xdut.x$stage.x[string tolower $name]_$i.n$model\[ids\]" $type
+            lappend branches "@n.xdut.x$stage.x[string tolower $name]_$i.n$model\[ids\]" $sign
         }
     }
     return $branches
 }
 
-# Current that VDD delivers into the sources. The kit's PSP prints a PMOS's
-# ids positive from source to drain (sign.sp), an NMOS's from drain to source.
+# Current that VDD delivers into the branches
 proc supply_current {branches figures} {
     set sum 0.0
-    foreach {name type} $branches {
-        set ids [dict get $figures $name]
-        set sum [expr {$type eq "pmos" ? $sum + $ids : $sum - $ids}]
+    foreach {name sign} $branches {
+        set sum [expr {$sum + $sign * [dict get $figures $name]}]
     }
     return $sum
 }
@@ -284,39 +291,38 @@ test supply-check-sign {the kit prints a PMOS's ids and vds positive, an NMOS's 
     file copy [file join $cases sign.sp] $folder
     set figures [results::figures sign.sp [results::simulate $folder sign.sp] \
         {pmos_supply nmos_supply @n.xmp.nsg13_lv_pmos[ids] @n.xmn.nsg13_lv_nmos[ids] @n.xmp.nsg13_lv_pmos[vds]}]
-    set branches {@n.xmp.nsg13_lv_pmos[ids] pmos}
-    set pmos [supply_current $branches $figures]
-    set branches {@n.xmn.nsg13_lv_nmos[ids] nmos}
-    set nmos [supply_current $branches $figures]
+    set pmos [supply_current {@n.xmp.nsg13_lv_pmos[ids] 1} $figures]
+    set nmos [supply_current {@n.xmn.nsg13_lv_nmos[ids] -1} $figures]
     list [expr {abs($pmos / [dict get $figures pmos_supply] - 1) < 1e-4}] \
         [expr {abs($nmos / [dict get $figures nmos_supply] - 1) < 1e-4}] \
         [expr {[dict get $figures @n.xmp.nsg13_lv_pmos\[vds\]] > 0}]
 } -result {1 1 1}
 
 # SUPPLY BRANCH LIST
-test supply-branches-list {every repeat of every device whose source is VDD, nothing whose drain is} -body {
+test supply-branches-list {every repeat of every device with its source or drain on VDD, with the sign of its ids} -body {
     set path [file join $cases sizing_small.tcl]
     vdd_branches [netlist::check $path [netlist::read_dict $path]]
-} -result [list {@n.xdut.xbias.xmpb_1.nsg13_lv_pmos[ids]} pmos {@n.xdut.xbias.xmpb_2.nsg13_lv_pmos[ids]} pmos \
-    {@n.xdut.xoutput.xmnu_1.nsg13_lv_nmos[ids]} nmos {@n.xdut.xoutput.xmnu_2.nsg13_lv_nmos[ids]} nmos \
-    {@n.xdut.xoutput.xmnu_3.nsg13_lv_nmos[ids]} nmos]
+} -result [list {@n.xdut.xbias.xmpb_1.nsg13_lv_pmos[ids]} 1 {@n.xdut.xbias.xmpb_2.nsg13_lv_pmos[ids]} 1 \
+    {@n.xdut.xoutput.xmnf_1.nsg13_lv_nmos[ids]} 1 \
+    {@n.xdut.xoutput.xmnu_1.nsg13_lv_nmos[ids]} -1 {@n.xdut.xoutput.xmnu_2.nsg13_lv_nmos[ids]} -1 \
+    {@n.xdut.xoutput.xmnu_3.nsg13_lv_nmos[ids]} -1]
 
 test supply-branches-name {the name of MB0 repeat 1 is the one ISSUE8.md gives} -body {
     vdd_branches {devices {MB0 {stage bias type nmos count 1 pins {d IBIAS g IBIAS s VDD b VSS}}}}
-} -result {{@n.xdut.xbias.xmb0_1.nsg13_lv_nmos[ids]} nmos}
+} -result {{@n.xdut.xbias.xmb0_1.nsg13_lv_nmos[ids]} -1}
 
-test supply-branches-sum {PMOS ids adds to the supply current and NMOS ids takes away} -body {
+test supply-branches-sum {ids of a PMOS source and an NMOS drain on VDD adds, of an NMOS source takes away} -body {
     set path [file join $cases sizing_small.tcl]
     set branches [vdd_branches [netlist::check $path [netlist::read_dict $path]]]
     set figures {}
-    foreach {name type} $branches {
-        dict set figures $name [expr {$type eq "pmos" ? 3e-6 : 1e-6}]
+    foreach {name sign} $branches {
+        dict set figures $name [expr {[string match *xmpb* $name] ? 3e-6 : [string match *xmnf* $name] ? 2e-6 : 1e-6}]
     }
     format %.3g [supply_current $branches $figures]
-} -result 3e-06
+} -result 5e-06
 
 test supply-branches-missing-figure {a branch that ngspice did not print fails} -body {
-    supply_current {@n.xdut.xbias.xmpb_1.nsg13_lv_pmos[ids] pmos} {}
+    supply_current {@n.xdut.xbias.xmpb_1.nsg13_lv_pmos[ids] 1} {}
 } -returnCodes error -match glob -result {key "@n.xdut.xbias.xmpb_1.nsg13_lv_pmos\[ids\]" not known in dictionary}
 
 test supply-branches-no-pins {a sizing dict with a device without pins fails} -body {
