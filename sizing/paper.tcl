@@ -9,8 +9,8 @@ ibias 5e-6
 stages {
     bias         {current 14.75e-6}
     input        {current 22.4e-6}
-    second       {current 5.9e-6}
-    output       {current 49.3e-6}
+    second       {current 5.87e-6}
+    output       {current 54.6e-6}
     compensation {current 0}
 }
 devices {
@@ -62,7 +62,7 @@ devices {
           pins {d VDD g D s B b VSS} id 1.25e-6 gmid 20 lookup {}}
     MNLD {stage input role {level shift diode} type nmos w 5 l 4 nf 1 count 1
           pins {d B g B s VSS b VSS} id 2e-6 gmid 12 lookup {}}
-    MP2R {stage second role {replica of gmf} type pmos w 1.1 l 0.75 nf 1 count 1
+    MP2R {stage second role {replica of gmf} type pmos w 1.06 l 0.75 nf 1 count 1
           pins {d N3 g V1 s VDD b VDD} id 2.8e-6 gmid 10 lookup {}}
     MN2D {stage second role {second-stage diode} type nmos w 5 l 2 nf 1 count 4
           pins {d N3 g N3 s VSS b VSS} id 3e-6 gmid 15 lookup {}}
@@ -72,7 +72,7 @@ devices {
           pins {d N4 g PB s VDD b VDD} id 3e-6 gmid 12 lookup {}}
     MP2C {stage second role {V2 pull-up cascode} type pmos w 5 l 0.5 nf 1 count 3
           pins {d V2 g VCP s N4 b VDD} id 3e-6 gmid 18 lookup {}}
-    MPF  {stage output role {feedforward stage gmf} type pmos w 5.5 l 0.75 nf 1 count 4
+    MPF  {stage output role {feedforward stage gmf} type pmos w 5.3 l 0.75 nf 5 count 4
           pins {d OUT g V1 s VDD b VDD} id 56e-6 gmid 10 lookup {}}
     MN3  {stage output role {output stage gm3} type nmos w 5 l 0.5 nf 1 count 4
           pins {d OUT g V2 s VSS b VSS} id 60e-6 gmid 18 lookup {}}
