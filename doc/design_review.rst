@@ -239,7 +239,7 @@ Review of the revised plan
 
 A third review read the plan after the transistor-level study had changed
 the first stage. Its four cases are below. The figures quoted are from the
-sign-off run at commit 6573387 on the hand-chosen design point
+sign-off run at commit c8ef4df on the hand-chosen design point
 (``sizing/paper.tcl``), which ``doc/affc.rst`` tabulates.
 
 .. list-table::
@@ -263,7 +263,7 @@ sign-off run at commit 6573387 on the hand-chosen design point
      - step 4 (``.pz`` test that removing the pair half from X1 moves the
        zero by 2), step 6 (prediction check at tt); rows notaffa:pz_check
        and notaffa:prediction_check. The transistor-level loop bench
-       measures the real structure now (least phase margin 61.6 deg, at
+       measures the real structure now (least phase margin 70.4 deg, at
        fast_cold and vcm +0.15 V).
    * - V2
      - A ``.pz`` strategy check that holds gma/gm1, w0/GBW and Q to the
@@ -293,7 +293,7 @@ sign-off run at commit 6573387 on the hand-chosen design point
        prediction is held at tt, slow_hot (vcm -0.15 V) and fast_cold (vcm
        +0.15 V).
      - ``tests/target.test`` target-limit-gbw-min; signoff gbw/schematic
-       (least 1.55 MHz at slow_hot, vcm -0.15 V); step 6 (prediction check
+       (least 1.53 MHz at slow_hot, vcm -0.15 V); step 6 (prediction check
        at the three corners)
 
 Rules for parts not built yet
