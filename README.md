@@ -119,7 +119,7 @@ Every figure that the tool takes from ngspice goes through
 `lib/results.tcl`, because a failed `meas` still lets ngspice exit 0. A
 missing, empty or non-numeric figure, a figure printed twice, any line that
 holds `Error` and any line of a form that ngspice-45 was not seen to print
-in the runs of `tests/cases/results/` fail the run, naming the deck and the
+in the runs recorded under `tests/fixtures/results/` fail the run, naming the deck and the
 figure.
 
 ## Amplifier netlist and benches
