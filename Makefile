@@ -37,7 +37,7 @@ build/$(TARGET)/affc.spice: sizing/$(TARGET).tcl targets/$(TARGET).tcl lib/netli
 # GM/ID TABLES
 # The target names the tables and a second make builds them, so -j spreads
 # the decks. A target that fails or lists nothing stops here. The list goes
-# in as prerequisites of one goal because 210 goals would each print a line
+# in as prerequisites of one goal because 240 goals would each print a line
 # when up to date.
 gmid:
 	@files=$$(bin/notaffa characterise targets/$(TARGET).tcl) && \

@@ -14,15 +14,15 @@ Every table holds one device at:
 - a corner of the kit's ``cornerMOSlv.lib`` (mos_tt, mos_ss, mos_ff, mos_sf,
   mos_fs, the last two being slow NMOS with fast PMOS and the reverse),
 - a temperature of -40, 27 or 125 C, set by ``.temp`` in its own deck,
-- L of 0.13, 0.25, 0.5, 1, 2, 4 or 8 um,
+- L of 0.13, 0.25, 0.5, 0.75, 1, 2, 4 or 8 um,
 - VGS from 0 to 1.32 V in 5 mV steps at VDS 0.1, 0.6 and 1.1 V and VSB 0 and
   0.3 V (795 rows a VSB, 1590 rows a table).
 
 The source is grounded and the bulk sits at -VSB. The PMOS deck runs on
 negative gate and drain voltages and a positive bulk, and its table stores
 magnitudes (VSG, VSD, VBS and the source current), so both devices read the
-same way. That gives 2 devices, 5 corners, 3 temperatures and 7 lengths, or
-210 tables named ``DEVICE_CORNER_TEMPC_LENGTHum`` (``nmos_tt_-40C_0.13um``).
+same way. That gives 2 devices, 5 corners, 3 temperatures and 8 lengths, or
+240 tables named ``DEVICE_CORNER_TEMPC_LENGTHum`` (``nmos_tt_-40C_0.13um``).
 
 PSP's operating-point cgg leaves out the gate overlap capacitances cgsol and
 cgdol, which add 18 % to it for the NMOS at L 1 um and VGS 0.45 V and weigh

@@ -4,7 +4,7 @@ namespace eval gmid {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tables [file join $root build gmid]
     variable width 5e-6                         ;# one finger, m
-    variable lengths {0.13 0.25 0.5 1 2 4 8}    ;# um
+    variable lengths {0.13 0.25 0.5 0.75 1 2 4 8} ;# um
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable corners {tt ss ff sf fs}
     variable vgs_step 0.005

@@ -148,7 +148,7 @@ foreach {label name} {
     test gmid-name-garbled-$label "sweep refuses the table name $name" -body {
         refused {gmid::cli_sweep $name}
     } -result "garbled table name '$name' (expected DEVICE_CORNER_TEMPC_LENGTHum,\
-        e.g. nmos_tt_-40C_0.13um, lengths 0.13, 0.25, 0.5, 1, 2, 4, 8 um)"
+        e.g. nmos_tt_-40C_0.13um, lengths 0.13, 0.25, 0.5, 0.75, 1, 2, 4, 8 um)"
 }
 
 test gmid-sweep-args {sweep takes one table name} -body {
@@ -198,10 +198,14 @@ foreach {label length} {micro 1u nano 1000n plain 1e-6 milli 0.001m} {
     } -result {}
 }
 
-# By difference 0.72 um is nearer 0.5 um, by ratio nearer 1 um.
+# By difference 0.87 um is nearer 0.75 um, by ratio nearer 1 um.
 test gmid-lookup-nearest {an L between two lengths takes the nearer by ratio} -body {
-    differs [gmid::lookup nmos 0.72u tt 27 13] {l 1e-6 vgs 0.30}
+    differs [gmid::lookup nmos 0.87u tt 27 13] {l 1e-6 vgs 0.30}
 } -result {}
+
+test gmid-lookup-nearest-down {0.8 um is nearer 0.75 um by ratio, whose table is missing} -body {
+    refused {gmid::lookup nmos 0.8u tt 27 13}
+} -result {tests/cases/gmid/nmos_tt_27C_0.75um.csv is missing, run make}
 
 test gmid-lookup-nearest-up {1.45 um is nearer 2 um by ratio, whose table is missing} -body {
     refused {gmid::lookup nmos 1.45u tt 27 13}
@@ -466,7 +470,7 @@ test gmid-make-list {characterise lists both devices at every corner, temperatur
     set target [target::read [file join $root targets paper.tcl]]
     set listed [split [gmid::cli_characterise [file join $root targets paper.tcl]] \n]
     list [llength $listed] [expr {2 * [llength [dict get $target corners]] \
-        * [llength [dict get $target temperature]] * 7}]
+        * [llength [dict get $target temperature]] * 8}]
 } -match regexp -result {^([1-9][0-9]*) \1$}
 
 test gmid-make-names {the listed files are build/gmid/NAME.csv of valid names} -body {

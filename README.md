@@ -49,7 +49,7 @@ file is not empty, so a failed run leaves no GDS behind.
 `bin/notaffa characterise targets/paper.tcl`, which checks the target and
 lists the gm/ID tables it needs. It then builds each table with
 `bin/notaffa sweep NAME`, one ngspice deck per table, so `-j` spreads the
-210 decks over the cores. `make TARGET=NAME` does the same for
+240 decks over the cores. `make TARGET=NAME` does the same for
 `targets/NAME.tcl`.
 
 `make` builds no netlist. The cells' schematic netlists are sources in
