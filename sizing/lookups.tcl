@@ -163,7 +163,8 @@ proc lookups::record {sizing name point} {
     set l [dict get $device l]u
     set drawn [expr {[dict get $device w] * 1e-6 * [dict get $device count]}]
 
-    set id [format %.4g [dict get $point id]]
+    # written as the dict writes its numbers (5e-6, not 5e-06)
+    set id [regsub {e([-+])0*([0-9])} [format %.4g [dict get $point id]] {e\1\2}]
     set vds [nearest [dict get $point vds] $gmid::vds_list]
     set vsb [nearest [dict get $point vsb] $gmid::vsb_list]
     set gm_id [format %.6g [solve $type $l $corner $temp [expr {$id / $drawn}] $vds $vsb]]
