@@ -58,8 +58,10 @@ lists the tables of the target's corners and temperatures, and make runs
 ``build/gmid/run/NAME/``, runs it through ``results::simulate``, checks the
 point counts and the temperature that ngspice reports, and converts the
 ``wrdata`` files to ``build/gmid/NAME.csv``. A table is rebuilt when
-``lib/gmid.tcl`` or ``lib/results.tcl`` changes. The 210 tables took 11 s of
-wall time with ``make -j8 gmid`` on eight cores at commit fbd4d0f.
+``lib/gmid.tcl`` or ``lib/results.tcl`` changes. After ``rm -rf build/gmid``
+at commit 3b44da4, the 240 tables took 4758 s of wall time with
+``make -j8 gmid`` held to two cores (``taskset -c 0,1``) on a machine that
+other jobs kept busy.
 
 ``bin/notaffa gmid DEVICE L CORNER TEMP GMID [--vds V] [--vsb V]`` prints
 one interpolated row (``gmid::lookup``). L is taken as the nearest

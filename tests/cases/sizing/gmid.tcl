@@ -1,0 +1,8 @@
+# MN3 of sizing/paper.tcl with a gmid of 16 beside its lookup at 16.4265
+target paper
+corner tt
+temperature 27
+devices {
+    MN3  {stage output role {output stage gm3} type nmos w 5 l 0.5 nf 1 count 4
+          pins {d OUT g V2 s VSS b VSS} id 4.933e-5 gmid 16 lookup {nmos 0.5u tt 27 16.4265 --vds 0.6 --vsb 0}}
+}

@@ -108,6 +108,14 @@ swept, and an unknown device or corner are refused. The tables, their
 reference width and the checks against second simulations are in
 `doc/gmid.rst`.
 
+Each device of `sizing/paper.tcl` records the lookup that gives its drawn
+width. `tclsh sizing/lookups.tcl paper` simulates `build/paper/affc.spice` as
+a follower at tt and vcm 0 and prints, for every device, its total current
+and the gm/ID at which the lookup carries that current in the drawn width,
+at the characterised VDS and VSB nearest to the device's own.
+`tests/sizing.test` checks that every recorded lookup gives the drawn width
+within 1 % and that gma/gm1 (MPC1 over M1A) lies within 1.8 to 2.2.
+
 Every figure that the tool takes from ngspice goes through
 `lib/results.tcl`, because a failed `meas` still lets ngspice exit 0. A
 missing, empty or non-numeric figure, a figure printed twice, any line that
