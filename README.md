@@ -54,7 +54,7 @@ file is not empty, so a failed run leaves no GDS behind.
 `bin/notaffa characterise targets/paper.tcl`, which checks the target and
 lists the gm/ID tables it needs. It then builds each table with
 `bin/notaffa sweep NAME`, one ngspice deck per table, so `-j` spreads the
-210 decks over the cores. `make TARGET=NAME` does the same for
+240 decks over the cores. `make TARGET=NAME` does the same for
 `targets/NAME.tcl`.
 
 `make` then writes `build/paper/affc.spice` with
@@ -114,6 +114,14 @@ or temperature outside what was characterised, a VDS or VSB that was not
 swept, and an unknown device or corner are refused. The tables, their
 reference width and the checks against second simulations are in
 `doc/gmid.rst`.
+
+Each device of `sizing/paper.tcl` records the lookup that gives its drawn
+width. `tclsh sizing/lookups.tcl paper` simulates `build/paper/affc.spice` as
+a follower at tt and vcm 0 and prints, for every device, its total current
+and the gm/ID at which the lookup carries that current in the drawn width,
+at the characterised VDS and VSB nearest to the device's own.
+`tests/sizing.test` checks that every recorded lookup gives the drawn width
+within 1 % and that gma/gm1 (MPC1 over M1A) lies within 1.8 to 2.2.
 
 Every figure that the tool takes from ngspice goes through
 `lib/results.tcl`, because a failed `meas` still lets ngspice exit 0. A
