@@ -50,7 +50,8 @@ Feedback stage
    The V1-side cascode MPC1 is the feedback stage gma. Ca runs from OUT to
    its source X1, and MPC1 carries the feedback current into V1 as a
    common-gate buffer. gma/gm1 is 2.04 at tt (gm of MPC1 over gm of M1A in
-   the tt operating point), the lowpower strategy's value.
+   the tt operating point, 1.95 from the gm/ID lookup records), the
+   lowpower strategy's value.
 
 Second stage (``affc_second``)
    MP2R is a replica of gmf at 1/20, driven from V1 into the NMOS diode
@@ -90,8 +91,13 @@ Design point
 
 The sizes were settled by running the operating point and the loop bench at
 every locked corner and both step levels and moving one device at a time.
-The gm/ID, current and lookup of each device in ``sizing/paper.tcl`` are
-those of the tt operating point. The stage currents at tt are:
+Each device in ``sizing/paper.tcl`` records its current at the tt operating
+point and the gm/ID lookup (device, L, tt, 27 C, gm/ID, VDS and VSB of the
+nearest characterised values) that gives its drawn width, as
+``tclsh sizing/lookups.tcl paper`` finds it. The gm/ID column below is the
+operating point's own (gm over ids). It differs from the lookup's where the
+device's VDS or VSB lies between the characterised values. The stage
+currents at tt are:
 
 ==========  ==========  ============================================
 stage       current     branches
@@ -103,7 +109,7 @@ output      54.6 uA     gmf and gm3
 ==========  ==========  ============================================
 
 =======  ========================  ============  ======  ========  ========
-device   role                      W x count     L (um)  id (uA)   gm/ID
+device   role                      W x count     L (um)  id (uA)   gm/ID op
 =======  ========================  ============  ======  ========  ========
 M1A/B    input pair                5 x 40        2       2.73      31.7
 MT       tail                      5 x 12        8       5.48      20.2
