@@ -46,18 +46,10 @@ proc crossings::read_text {path} {
     return $text
 }
 
-# Models, temperature and parameters go after the title line, as sign-off
-# places them.
 proc crossings::deck {bench netlist process vdd temp cap iref vcm} {
     variable root
-    set lines [split [read_text [file join $root benches $bench.sp]] \n]
-    set head [list \
-        ".lib cornerMOSlv.lib mos_$process" \
-        ".lib cornerCAP.lib cap_$cap" \
-        ".temp $temp" \
-        ".param vdd=$vdd iref=$iref vcm=$vcm" \
-        ".include $netlist"]
-    return [join [list [lindex $lines 0] {*}$head {*}[lrange $lines 1 end]] \n]
+    set corner [dict create mos $process vdd $vdd temp $temp cap $cap ibias $iref]
+    return [results::compose [read_text [file join $root benches $bench.sp]] $corner $vcm $netlist]
 }
 
 proc crossings::run {folder bench netlist args} {

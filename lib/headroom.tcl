@@ -68,27 +68,9 @@ proc headroom::level_label {level} {
 
 proc headroom::deck {corner level instances netlist} {
     set label [level_label $level]
-    set text "* headroom: affc as a follower at [dict get $corner name], vcm $label V\n"
-    append text ".lib cornerMOSlv.lib mos_[dict get $corner mos]\n"
-    append text ".lib cornerCAP.lib cap_[dict get $corner cap]\n"
-    append text ".temp [dict get $corner temp]\n"
-    append text ".param vdd=[dict get $corner vdd] iref=[dict get $corner ibias] vcm=$level\n"
-    append text ".include $netlist\n"
-    append text {
-XDUT inp out out ib vdd 0 affc
-
-VDD vdd 0 {vdd}
-IREF 0 ib {iref}
-VINP inp 0 {vdd/2 + vcm}
-
-* load to mid-rail
-VMID mid 0 {vdd/2}
-RL out mid 25k
-CL out mid 100p
-
-.control
-op
-}
+    set title "* headroom: affc as a follower at [dict get $corner name], vcm $label V\n"
+    set text [results::compose $title$::results::follower $corner $level $netlist]
+    append text "\n.control\nop\n"
     foreach item $instances {
         lassign $item instance stage type
         set names {}

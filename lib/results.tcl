@@ -100,6 +100,39 @@ proc results::form {line} {
     return ""
 }
 
+# DECKS
+
+# The follower that the benches, the headroom check and the lookups run:
+# affc in unity gain with the full load, input at VDD/2 + vcm
+namespace eval results {
+    variable follower {
+XDUT inp out out ib vdd 0 affc
+
+VDD vdd 0 {vdd}
+IREF 0 ib {iref}
+VINP inp 0 {vdd/2 + vcm}
+
+* load to mid-rail
+VMID mid 0 {vdd/2}
+RL out mid 25k
+CL out mid 100p
+}
+}
+
+# TEXT with the models, temperature and parameters of CORNER (a dict with
+# mos, cap, temp, vdd and ibias, as target::locked gives) and the cell
+# netlist placed after its title line, as sign-off supplies them
+proc results::compose {text corner vcm netlist} {
+    set lines [split $text \n]
+    set head [list \
+        ".lib cornerMOSlv.lib mos_[dict get $corner mos]" \
+        ".lib cornerCAP.lib cap_[dict get $corner cap]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd] iref=[dict get $corner ibias] vcm=$vcm" \
+        ".include $netlist"]
+    return [join [list [lindex $lines 0] {*}$head {*}[lrange $lines 1 end]] \n]
+}
+
 # SIMULATE
 proc results::simulate {dir deck} {
     set label [file join $dir $deck]

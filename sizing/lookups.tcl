@@ -50,27 +50,9 @@ proc lookups::vector {device index stage type field} {
 # Follower at CORNER (a locked corner of signoff/affc.limits.toml) and vcm 0,
 # printing ids of every instance and vds and vsb of the first
 proc lookups::deck {corner sizing netlist} {
-    set text "* lookups: affc as a follower at [dict get $corner name], vcm 0 V\n"
-    append text ".lib cornerMOSlv.lib mos_[dict get $corner mos]\n"
-    append text ".lib cornerCAP.lib cap_[dict get $corner cap]\n"
-    append text ".temp [dict get $corner temp]\n"
-    append text ".param vdd=[dict get $corner vdd] iref=[dict get $corner ibias] vcm=0\n"
-    append text ".include $netlist\n"
-    append text {
-XDUT inp out out ib vdd 0 affc
-
-VDD vdd 0 {vdd}
-IREF 0 ib {iref}
-VINP inp 0 {vdd/2 + vcm}
-
-* load to mid-rail
-VMID mid 0 {vdd/2}
-RL out mid 25k
-CL out mid 100p
-
-.control
-op
-}
+    set title "* lookups: affc as a follower at [dict get $corner name], vcm 0 V\n"
+    set text [results::compose $title$::results::follower $corner 0 $netlist]
+    append text "\n.control\nop\n"
     dict for {name device} [dict get $sizing devices] {
         set stage [dict get $device stage]
         set type [dict get $device type]

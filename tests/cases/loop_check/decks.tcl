@@ -18,18 +18,10 @@ proc corner_row {name} {
     error "no locked corner $name"
 }
 
-# Deck text with models, temperature, parameters and the cell netlist placed
-# after the title line, as sign-off supplies them
 proc compose {text corner vcm netlist} {
     lassign [corner_row $corner] process vdd temp cap iref
-    set lines [split $text \n]
-    set head [list \
-        ".lib cornerMOSlv.lib mos_$process" \
-        ".lib cornerCAP.lib cap_$cap" \
-        ".temp $temp" \
-        ".param vdd=$vdd iref=$iref vcm=$vcm" \
-        ".include $netlist"]
-    return [join [list [lindex $lines 0] {*}$head {*}[lrange $lines 1 end]] \n]
+    set corner [dict create mos $process vdd $vdd temp $temp cap $cap ibias $iref]
+    return [results::compose $text $corner $vcm $netlist]
 }
 
 # Run folder holding the composed deck, named after the deck and corner
