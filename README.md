@@ -24,14 +24,17 @@ its measured figures are described in `doc/affc.rst`.
 | affc_pair | NMOS input pair, common-centroid in two rows with dummies, inside a ptap ring | `cells/affc_pair.dict` |
 | affc_caparray | Ca and Cm as arrays of unit cap_cmim with one shared ring of dummy units | `cells/affc_caparray.dict` |
 
-At commit 1f30b69, `make test` passed 523 tcltest cases and failed one, the
+At commit fdb385f, `make test` passed 777 tcltest cases and failed one, the
 listed miss target-safe-memory. `signoff run signoff/affc.toml` then passed
-drc, lvs, pex, faults and lock for both cells and ended with
+drc, lvs, pex, faults and lock for both cells, measured every loop and
+supply row of `affc` on the schematic at every locked corner and input
+level (all met), and ended with
 
     SIGNOFF OPEN affc (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 
-because `affc` itself has no netlist, benches or layout yet, so every row of
-its specification is open and listed in `signoff/pending`.
+because `affc` has no layout yet, so its rows stay open for the extracted
+netlist, and the offset, step, supply-rejection and noise benches are not
+written. Every open item is listed in `signoff/pending`.
 
 The stages of `bin/notaffa` from `size` on are not built yet. Their rules
 and the review cases that bind them are in `doc/design_review.rst`. The
