@@ -1,62 +1,42 @@
-# Paper model with Adc large: L(jw) = GBW/(jw) (1 + jw/z) / (1 + jw/(Q w0) - w^2/w0^2),
-# frequencies in units of GBW. Lowpower keeps gma = 2 gm1, so z = 2 GBW.
+# The paper's two strategies and two lowpower variants, from the paper's
+# model in lib/paper.tcl. Frequencies are in units of GBW.
 
-proc loop {x ratio q zero} {
-    set real [expr {1.0 - ($x / $ratio) ** 2}]
-    set imag [expr {$x / ($q * $ratio)}]
-    set mag [expr {hypot(1.0, $x / $zero) / ($x * hypot($real, $imag))}]
-    set phase [expr {90.0 + (atan($x / $zero) - atan2($imag, $real)) * 180.0 / acos(-1)}]
-    list $mag $phase
-}
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require notaffa::paper
 
-proc crossover {ratio q zero} {
-    set low 0.01
-    set high 10.0
-    for {set i 0} {$i < 200} {incr i} {
-        set x [expr {sqrt($low * $high)}]
-        if {[lindex [loop $x $ratio $q $zero] 0] > 1.0} {
-            set low $x
-        } else {
-            set high $x
-        }
-    }
-    list $x [lindex [loop $x $ratio $q $zero] 1]
-}
+# Any circuit that keeps the derivation's assumptions gives the same ratios.
+set circuit {gm1 10e-6 gm2 2e-6 gm3 16e-3 gmf 22e-6 r1 1e9 r2 1e9 rl 25e3
+    c1 0.1e-12 cm 10e-12 cl 100e-12}
 
-# Ca = c Ca_butterworth gives Q = c and w0/GBW = 2c
-proc lowpower {c} {
-    list [expr {2.0 * $c}] $c 2.0
-}
-
-proc solve {figure target} {
-    set low 0.5
-    set high 1.0
-    for {set i 0} {$i < 100} {incr i} {
-        set c [expr {($low + $high) / 2.0}]
-        if {[{*}$figure $c] < $target} {
-            set low $c
-        } else {
-            set high $c
-        }
-    }
-    return $c
-}
-
-proc margin_at_gbw {c} {
-    lindex [loop 1.0 {*}[lowpower $c]] 1
-}
-
-proc margin_at_crossover {c} {
-    lindex [crossover {*}[lowpower $c]] 1
-}
-
-proc row {name ratio q zero} {
-    lassign [crossover $ratio $q $zero] x margin
+proc row {name q ratio margin crossover crossover_margin} {
     puts [format "%-30s Q %.3f  w0/GBW %.3f  PM at GBW %.1f  crossover %.3f GBW  PM %.1f" \
-        $name $q $ratio [lindex [loop 1.0 $ratio $q $zero] 1] $x $margin]
+        $name $q $ratio $margin $crossover $crossover_margin]
 }
 
-row butterworth [expr {2.0 * sqrt(2.0)}] [expr {1.0 / sqrt(2.0)}] 4.0
-row "lowpower, 60 deg at GBW" {*}[lowpower [solve margin_at_gbw 60.0]]
-row "lowpower, 62 deg at crossover" {*}[lowpower [solve margin_at_crossover 62.0]]
-row "w0 = 2 GBW taken literally" 2.0 0.762 2.0
+proc design_row {name design} {
+    row $name {*}[lmap key {q w0_gbw margin crossover_gbw crossover_margin} {dict get $design $key}]
+}
+
+proc crossover_margin {gma ca} {
+    dict get [paper::design $::circuit $gma $ca] crossover_margin
+}
+
+set butterworth [paper::butterworth $circuit]
+set lowpower [paper::lowpower $circuit]
+design_row butterworth $butterworth
+design_row "lowpower, 60 deg at GBW" $lowpower
+
+# lowpower gma with Ca solved for 62 deg at the crossover instead. From
+# about twice the Butterworth Ca the pair peaks through 1 again, and the
+# last crossing lies beyond w0 with less margin, so the search stops at 1.5.
+set gma [dict get $lowpower gma]
+set reference [dict get $butterworth ca]
+set ca [paper::solve [list crossover_margin $gma] [expr {0.5 * $reference}] [expr {1.5 * $reference}] \
+    62.0 "the crossover margin over Ca"]
+design_row "lowpower, 62 deg at crossover" [paper::design $circuit $gma $ca]
+
+# Q = 0.762 with w0 = 2 GBW, a reading of the first criterion that the
+# paper's model does not give
+set figures {adc 1e12 p1 1e-12 gbw 1.0 z 2.0 w0 2.0 q 0.762}
+lassign [paper::crossover $figures] crossover crossover_margin
+row "w0 = 2 GBW taken literally" 0.762 2.0 [lindex [paper::response $figures 1.0] 1] $crossover $crossover_margin
