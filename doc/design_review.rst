@@ -57,7 +57,10 @@ First review
      - The paper's model is derived on its own and its relations are kept
        as theory tests. Our own feedback-stage connection is pinned, derived
        with C1, C2 and the mirror, and checked with ``.pz`` before sizing.
-     - step 3 (paper relations), step 4 (``.pz`` check)
+     - ``tests/paper.test`` (the paper's model derived on its own in
+       ``doc/paper_model.rst``, both strategies held to the paper,
+       paper-pz-* against ngspice ``.pz`` of Fig. 1 from ideal elements);
+       step 4 (our connection and its ``.pz`` check)
    * - R4
      - The ideal lowpower point gives 60 deg at w = GBW but 56.6 deg at the
        real crossover, and parasitic poles take it lower, below the 55 deg
@@ -212,7 +215,8 @@ Second review
      - w0 is twice the Butterworth GBW, so the final lowpower design has
        w0 = 2 Q GBW (1.524 at 60 deg at GBW, 1.70 at 62 deg at the
        crossover). Sizing and the ``.pz`` strategy check both use this.
-     - step 3, step 4; rows notaffa:paper_relations and notaffa:pz_check
+     - ``tests/paper.test`` paper-lowpower-w0 (w0 = 2 Q GBW at the
+       paper's lowpower point); step 4, row notaffa:pz_check
    * - S5
      - The bridge front end does not say where the second bridge output and
        the gain resistor return, and the bridge's source resistance changes
@@ -319,7 +323,8 @@ Lowpower strategy
    The lowpower design keeps gma = 2 gm1, so w0 stays at twice the
    Butterworth GBW. With Ca = c Ca_butterworth, Q = c and w0/GBW = 2c. We
    evaluated the paper's model numerically (``tclsh doc/lowpower_ratio.tcl``,
-   run for this note) and got:
+   run for this note, and again at commit fdd9feb after it was moved onto
+   ``lib/paper.tcl``, with the same figures) and got:
 
    =============================  =====  ======  =========  =========  =========
    design                         Q      w0/GBW  PM at GBW  crossover  PM there

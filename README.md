@@ -36,6 +36,11 @@ because `affc` has no layout yet, so its rows stay open for the extracted
 netlist, and the offset, step, supply-rejection and noise benches are not
 written. Every open item is listed in `signoff/pending`.
 
+The paper's AFFC model is derived from node equations in
+`doc/paper_model.rst`, and `lib/paper.tcl` recomputes both of the paper's
+strategies through it. The same derivation for our own structure, whose
+folding node moves the zero, is not done yet.
+
 The stages of `bin/notaffa` from `size` on are not built yet. Their rules
 and the review cases that bind them are in `doc/design_review.rst`. The
 figures that sign-off reports for the cells are in `doc/cells.rst`, and the
@@ -133,6 +138,23 @@ holds `Error` and any line of a form that ngspice-45 was not seen to print
 in the runs recorded under `tests/fixtures/results/` fail the run, naming the deck and the
 figure.
 
+## The paper's model
+
+`notaffa::paper` holds the transfer function of the paper's Fig. 1 as
+`doc/paper_model.rst` derives it, and the paper's two strategies solved
+through it at w = GBW:
+
+    tclsh doc/lowpower_ratio.tcl
+
+prints Q, w0/GBW and the phase margin at GBW and at the crossover for
+butterworth, lowpower and two lowpower variants. `tests/paper.test` holds
+the strategies to the figures that the paper prints (lowpower Ca within
+0.5 % of 24 % below Butterworth, Q within 0.005) and the model to ngspice
+`.pz` of Fig. 1 built from ideal elements (`tests/cases/paper/fig1.cir`).
+The model refuses a missing, unknown, garbled or non-positive value, and
+`paper::lowpower` refuses a phase margin that Ca cannot reach between 0.5
+and 4 times the Butterworth Ca.
+
 ## Amplifier netlist and benches
 
 A sizing dict holds, per device, its stage, role, type, W of one instance,
@@ -223,7 +245,7 @@ must not be edited.
 | folder | contents |
 |---|---|
 | bin/ | `notaffa`, the entry point |
-| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins) |
+| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins), `paper` (the paper's model and strategies) |
 | sizing/ | hand-chosen sizing dicts, one a target |
 | benches/ | ngspice decks that sign-off runs |
 | cells/ | cell schematics in SPICE and the dicts that size them |
