@@ -133,8 +133,9 @@ VCCS, R and C, and the test runs ngspice ``.pz`` on it. The circuit keeps the
 assumptions (gm3 400 times the Butterworth gma, gm R of 2000 or more, C1
 near 3 % of Ca, cancel = 1). The test reads the dominant pole, the complex
 pair, the zero of the feedback stage and the pole-zero doublet at gm3/CL,
-and holds each within 1 % of the model. The deviations of the run of
-``tests/paper.test`` at commit fdd9feb were:
+and holds each within 1 % of the model. The deviations below were computed
+from the ngspice output of the test's runs at commit fdd9feb
+(``build/tests/paper/CASE/ngspice.out``):
 
 ===========  ======  ======  ======  ======  ============  ============
 case         p1      z       w0      Q       doublet pole  doublet zero

@@ -1,7 +1,8 @@
 package provide notaffa::paper 1.0
+package require notaffa::netlist
 
 namespace eval paper {
-    namespace export model response crossover butterworth lowpower relations
+    namespace export model response crossover solve design butterworth lowpower relations
 
     # Fig. 1 of the AFFC low-power stability paper as node equations: the
     # three stages, Cm across the output stage, gmf from V1 to OUT and the
@@ -11,16 +12,14 @@ namespace eval paper {
 
     variable pi [expr {acos(-1.0)}]
 
-    # What the paper prints for its two strategies (Sections II and III,
-    # Table II). The relations are recomputed and held to these by tests.
+    # What the text of the paper prints for its two strategies (Sections II
+    # and III). The relations are recomputed and held to these by tests.
     variable printed {
         butterworth_margin 74
         zero_phase         14
         lowpower_margin    60
         lowpower_q         0.761
         ca_cut             0.24
-        gbw_gain           0.325
-        power_cut          0.43
     }
 
     # Lowpower Ca is searched between these multiples of the Butterworth Ca.
@@ -34,7 +33,7 @@ proc paper::fail {message} {
 
 # INPUTS
 
-# VALUES as a dict that holds exactly KEYS, each a finite number above 0
+# VALUES as a dict that holds exactly KEYS, each a number above 0
 proc paper::checked {values keys} {
     if {[catch {dict size $values}]} {
         fail "paper model: values are not a dict of name and value: '$values'"
@@ -44,19 +43,14 @@ proc paper::checked {values keys} {
             fail "paper model: unknown value '$key' (takes [join $keys {, }])"
         }
     }
+    set result {}
     foreach key $keys {
         if {![dict exists $values $key]} {
             fail "paper model: no value for $key"
         }
-        set value [dict get $values $key]
-        if {![string is double -strict $value] || !(abs($value) < Inf)} {
-            fail "paper model: $key '$value' is not a finite number"
-        }
-        if {$value <= 0} {
-            fail "paper model: $key is $value, not above 0"
-        }
+        dict set result $key [netlist::positive "paper model: $key" [dict get $values $key]]
     }
-    return $values
+    return $result
 }
 
 # MODEL
@@ -117,22 +111,22 @@ proc paper::crossover {figures} {
     set high [expr {100.0 * max([dict get $figures gbw], [dict get $figures w0])}]
     set points 2000
     set ratio [expr {($high / $low) ** (1.0 / $points)}]
-    set above {}
+    set last {}
     for {set i 0} {$i <= $points} {incr i} {
         set w [expr {$low * $ratio ** $i}]
         if {[lindex [response $figures $w] 0] >= 1.0} {
-            set above $i
+            set last $i
         }
     }
-    if {$above eq ""} {
+    if {$last eq ""} {
         fail "paper model: the loop gain is below 1 from [format %.4g $low] rad/s up"
     }
-    if {$above == $points} {
+    if {$last == $points} {
         fail "paper model: the loop gain is still above 1 at [format %.4g $high] rad/s"
     }
 
-    set below [expr {$low * $ratio ** ($above + 1)}]
-    set above [expr {$low * $ratio ** $above}]
+    set above [expr {$low * $ratio ** $last}]
+    set below [expr {$above * $ratio}]
     for {set i 0} {$i < $steps} {incr i} {
         set w [expr {sqrt($above * $below)}]
         if {[lindex [response $figures $w] 0] >= 1.0} {
@@ -208,14 +202,13 @@ proc paper::design {circuit gma ca} {
 }
 
 # Third-order Butterworth poles in unity gain, the zero left aside as the
-# paper does: q w0 = 2 gbw and w0 = 2 sqrt(2) gbw. The first fixes Ca,
-# because w0 does not depend on Ca, and the second then fixes gma.
+# paper does: q w0 = 2 gbw and w0 = 2 sqrt(2) gbw. q w0 does not depend on
+# gma, so the first fixes Ca with any gma, and the second then fixes gma.
 proc paper::butterworth {circuit} {
     variable circuit_keys
-    checked $circuit $circuit_keys
+    set circuit [checked $circuit $circuit_keys]
     set gm1 [dict get $circuit gm1]
 
-    # q w0 does not depend on gma either, so any gma serves while Ca is found.
     set ca [solve [list paper::q_w0_over_gbw $circuit $gm1] 1e-18 1e-6 2.0 "q w0 / gbw over Ca"]
     set gma [solve [list paper::w0_over_gbw $circuit $ca] \
         [expr {$gm1 / 1e6}] [expr {$gm1 * 1e6}] [expr {2.0 * sqrt(2.0)}] "w0 / gbw over gma"]
@@ -226,9 +219,9 @@ proc paper::butterworth {circuit} {
 # at that gma, Ca is solved for MARGIN degrees at w = gbw.
 proc paper::lowpower {circuit {margin 60.0}} {
     variable ca_span
-    if {![string is double -strict $margin] || !(abs($margin) < Inf)} {
-        fail "paper model: phase margin '$margin' is not a finite number"
-    }
+    variable circuit_keys
+    set circuit [checked $circuit $circuit_keys]
+    set margin [netlist::number "paper model: phase margin" $margin]
     set reference [dict get [butterworth $circuit] ca]
     set gma [solve [list paper::w0_over_gbw $circuit $reference] \
         [expr {[dict get $circuit gm1] / 1e6}] [expr {[dict get $circuit gm1] * 1e6}] \

@@ -226,11 +226,11 @@ test paper-lowpower-ceiling {a margin just above the span's 114.75 deg fails and
 
 test paper-lowpower-message {a margin out of reach is named with the span} -body {
     outcome {paper::lowpower $circuit 120}
-} -match glob -result {refused {paper model: the phase margin at gbw over Ca from 0.5 to 4.0 times the Butterworth Ca cannot reach 120 (it runs from 26.565* to 114.74*)}}
+} -match glob -result {refused {paper model: the phase margin at gbw over Ca from 0.5 to 4.0 times the Butterworth Ca cannot reach 120.0 (it runs from 26.565* to 114.74*)}}
 
 test paper-lowpower-garbled {a garbled margin fails} -body {
     outcome {paper::lowpower $circuit 6O}
-} -result {refused {paper model: phase margin '6O' is not a finite number}}
+} -result {refused {paper model: phase margin: '6O' is not a number}}
 
 # INPUTS
 
@@ -248,19 +248,23 @@ test paper-input-strategy-gma {a circuit that already holds gma is refused by a 
 
 test paper-input-garbled {a garbled number fails} -body {
     outcome {paper::model [dict merge $circuit {gma 4O-6 ca 3e-12}]}
-} -result {refused {paper model: gma '4O-6' is not a finite number}}
+} -result {refused {paper model: gma: '4O-6' is not a number}}
 
 test paper-input-infinite {an infinite value fails} -body {
     outcome {paper::model [dict merge $circuit {gma Inf ca 3e-12}]}
-} -result {refused {paper model: gma 'Inf' is not a finite number}}
+} -result {refused {paper model: gma: 'Inf' is not a number}}
 
 test paper-input-zero {a zero capacitance fails} -body {
     outcome {paper::model [dict merge $circuit {gma 40e-6 ca 0}]}
-} -result {refused {paper model: ca is 0, not above 0}}
+} -result {refused {paper model: ca: 0 is not above 0}}
+
+test paper-input-octal {a number with a leading zero fails, because expr would read it as octal} -body {
+    outcome {paper::model [dict merge $circuit {gma 040e-6 ca 3e-12}]}
+} -result {refused {paper model: gma: '040e-6' is not a number}}
 
 test paper-input-negative {a negative transconductance fails} -body {
     outcome {paper::model [dict merge $circuit {gma -40e-6 ca 3e-12}]}
-} -result {refused {paper model: gma is -40e-6, not above 0}}
+} -result {refused {paper model: gma: -40e-6 is not above 0}}
 
 test paper-input-odd {values that are not a dict fail} -body {
     outcome {paper::model {gm1 10e-6 gm2}}
