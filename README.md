@@ -24,7 +24,7 @@ its measured figures are described in `doc/affc.rst`.
 | affc_pair | NMOS input pair, common-centroid in two rows with dummies, inside a ptap ring | `cells/affc_pair.dict` |
 | affc_caparray | Ca and Cm as arrays of unit cap_cmim with one shared ring of dummy units | `cells/affc_caparray.dict` |
 
-At commit fdb385f, `make test` passed 777 tcltest cases and failed one, the
+At commit 5e5eb12, `make test` passed 823 tcltest cases and failed one, the
 listed miss target-safe-memory. `signoff run signoff/affc.toml` then passed
 drc, lvs, pex, faults and lock for both cells, measured every loop and
 supply row of `affc` on the schematic at every locked corner and input
