@@ -130,7 +130,7 @@ Check by simulation
 
 ``tests/cases/paper/fig1.cir`` builds the node equations above from ideal
 VCCS, R and C, and the test runs ngspice ``.pz`` on it. The circuit keeps the
-assumptions (gm3 400 times the Butterworth gma, gm R of 2000 or more, C1
+assumptions (gm3 400 times the Butterworth gma, gm R of 400 or more, C1
 near 3 % of Ca, cancel = 1). The test reads the dominant pole, the complex
 pair, the zero of the feedback stage and the pole-zero doublet at gm3/CL,
 and holds each within 1 % of the model. The deviations below were computed

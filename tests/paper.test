@@ -38,7 +38,7 @@ proc near {value target difference} {
 }
 
 # Two circuits that keep the derivation's assumptions: gm3 at 400 times the
-# Butterworth gma, gm R of 2000 or more, c1 near 3 % of Ca and
+# Butterworth gma, gm R of 400 or more, c1 near 3 % of Ca and
 # Cm (gmf - gm2) = gm2 CL
 set circuit {gm1 10e-6 gm2 2e-6 gm3 16e-3 gmf 22e-6 r1 1e9 r2 1e9 rl 25e3
     c1 0.1e-12 cm 10e-12 cl 100e-12}
