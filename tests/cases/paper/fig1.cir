@@ -1,5 +1,5 @@
 * paper model: Fig. 1 of the AFFC paper from ideal elements, poles and zeros from OUT over IN
-.param gm1=10u gm2=2u gm3=4m gmf=22u gma=40u r1=100meg r2=100meg rl=25k c1=0.1p cm=10p cl=100p ca=3.16228p
+.param gm1=10u gm2=2u gm3=16m gmf=22u gma=40u r1=1e9 r2=1e9 rl=25k c1=0.1p cm=10p cl=100p ca=3.16228p
 
 VIN in 0 dc 0 ac 1
 
