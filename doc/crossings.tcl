@@ -13,14 +13,16 @@ namespace eval crossings {
     }
     variable offsets {-0.15 0 0.15}
 
-    # binding rows
+    # binding rows, then the stretch rows of the step bench
     variable limits {
-        gain_db {min 85}
-        gbw_mhz {min 1.0}
-        pm_deg  {min 55}
-        iq_ua   {max 180}
+        gain_db       {min 85}
+        gbw_mhz       {min 1.0}
+        pm_deg        {min 55}
+        iq_ua         {max 180}
+        settle_us     {max 3}
+        slew_neg_vpus {min 0.5}
     }
-    variable formats {gain_db %.1f gbw_mhz %.2f pm_deg %.1f iq_ua %.1f}
+    variable formats {gain_db %.1f gbw_mhz %.2f pm_deg %.1f iq_ua %.1f settle_us %.2f slew_neg_vpus %.2f}
 }
 
 lappend auto_path [file join $crossings::root lib]
@@ -63,7 +65,7 @@ proc crossings::run {folder bench netlist args} {
 proc crossings::limit {figure value} {
     variable limits
     if {![dict exists $limits $figure]} {
-        error "no binding row for figure '$figure'"
+        error "no row for figure '$figure'"
     }
     if {![results::is_number $value]} {
         error "$figure = '$value', not a finite number"
@@ -143,13 +145,19 @@ proc crossings::main {} {
 
         set output [run [file join $case_dir supply] supply $netlist $process $vdd $temp $cap $iref 0]
         set iq [dict get [results::figures supply.sp $output {iq_ua}] iq_ua]
+        set output [run [file join $case_dir step] step $netlist $process $vdd $temp $cap $iref 0]
+        set step [results::figures step.sp $output {settle_us slew_neg_vpus settle_rise_us settle_fall_us
+            overshoot_rise_mv undershoot_fall_mv}]
 
         foreach vcm $offsets {
             set output [run [file join $case_dir loop_$vcm] loop $netlist $process $vdd $temp $cap $iref $vcm]
             set figures [results::figures loop.sp $output {gain_db gbw_mhz pm_deg}]
-            # supply.sp has its input at VDD/2, so iq belongs to the vcm 0 row
+            # supply.sp has its input at VDD/2 and step.sp steps about it, so
+            # their figures belong to the vcm 0 row
             if {$vcm == 0} {
                 dict set figures iq_ua $iq
+                dict set figures settle_us [dict get $step settle_us]
+                dict set figures slew_neg_vpus [dict get $step slew_neg_vpus]
             }
             lappend rows [list $name $process $vdd $temp $cap $iref $vcm $figures]
         }
@@ -162,7 +170,7 @@ proc crossings::main {} {
     foreach row $rows {
         lassign $row name process vdd temp cap iref vcm figures
         set line [list $name $process $vdd $temp $cap $iref $vcm]
-        foreach figure {gain_db gbw_mhz pm_deg iq_ua} {
+        foreach figure {gain_db gbw_mhz pm_deg iq_ua settle_us slew_neg_vpus} {
             if {![dict exists $figures $figure]} {
                 lappend line ""
                 continue
@@ -175,7 +183,7 @@ proc crossings::main {} {
         }
         lappend printed $line
     }
-    print_table {case mos vdd_v temp_c passives iref_a vcm_v gain_db gbw_mhz pm_deg iq_ua} $printed
+    print_table {case mos vdd_v temp_c passives iref_a vcm_v gain_db gbw_mhz pm_deg iq_ua settle_us slew_vpus} $printed
     puts ""
 
     # WORST CASES
@@ -190,7 +198,8 @@ proc crossings::main {} {
     }
     print_table {figure limit worst margin case vcm_v} $worst_rows
     puts ""
-    puts "[llength $rows] loop runs and [expr {[llength $cases] / 6}] supply runs, $misses misses"
+    set count [expr {[llength $cases] / 6}]
+    puts "[llength $rows] loop runs, $count supply runs and $count step runs, $misses misses"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

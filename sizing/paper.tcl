@@ -14,8 +14,8 @@ ibias 5e-6
 stages {
     bias         {current 14.75e-6}
     input        {current 22.4e-6}
-    second       {current 5.87e-6}
-    output       {current 54.6e-6}
+    second       {current 6.94e-6}
+    output       {current 55.39e-6}
     compensation {current 0}
 }
 devices {
@@ -68,19 +68,19 @@ devices {
     MNLD {stage input role {level shift diode} type nmos w 5 l 4 nf 1 count 1
           pins {d B g B s VSS b VSS} id 1.864e-6 gmid 14.9299 lookup {nmos 4u tt 27 14.9299 --vds 0.1 --vsb 0}}
     MP2R {stage second role {replica of gmf} type pmos w 1.06 l 0.75 nf 1 count 1
-          pins {d N3 g V1 s VDD b VDD} id 2.794e-6 gmid 8.51781 lookup {pmos 0.75u tt 27 8.51781 --vds 1.1 --vsb 0}}
-    MN2D {stage second role {second-stage diode} type nmos w 5 l 2 nf 1 count 4
-          pins {d N3 g N3 s VSS b VSS} id 2.794e-6 gmid 24.4227 lookup {nmos 2u tt 27 24.4227 --vds 0.1 --vsb 0}}
+          pins {d N3 g V1 s VDD b VDD} id 2.833e-6 gmid 8.4655 lookup {pmos 0.75u tt 27 8.4655 --vds 1.1 --vsb 0}}
+    MN2D {stage second role {second-stage diode} type nmos w 5 l 2 nf 1 count 3
+          pins {d N3 g N3 s VSS b VSS} id 2.833e-6 gmid 22.9323 lookup {nmos 2u tt 27 22.9323 --vds 0.1 --vsb 0}}
     MN2M {stage second role {second-stage mirror onto V2} type nmos w 5 l 2 nf 1 count 4
-          pins {d V2 g N3 s VSS b VSS} id 3.078e-6 gmid 23.961 lookup {nmos 2u tt 27 23.961 --vds 0.1 --vsb 0}}
-    MP2U {stage second role {V2 pull-up} type pmos w 5 l 2 nf 1 count 3
-          pins {d N4 g PB s VDD b VDD} id 3.078e-6 gmid 14.3061 lookup {pmos 2u tt 27 14.3061 --vds 0.1 --vsb 0}}
-    MP2C {stage second role {V2 pull-up cascode} type pmos w 5 l 0.5 nf 1 count 3
-          pins {d V2 g VCP s N4 b VDD} id 3.078e-6 gmid 23.4632 lookup {pmos 0.5u tt 27 23.4632 --vds 0.6 --vsb 0.3}}
+          pins {d V2 g N3 s VSS b VSS} id 4.104e-6 gmid 22.4975 lookup {nmos 2u tt 27 22.4975 --vds 0.1 --vsb 0}}
+    MP2U {stage second role {V2 pull-up} type pmos w 5 l 2 nf 1 count 4
+          pins {d N4 g PB s VDD b VDD} id 4.104e-6 gmid 14.3061 lookup {pmos 2u tt 27 14.3061 --vds 0.1 --vsb 0}}
+    MP2C {stage second role {V2 pull-up cascode} type pmos w 5 l 0.5 nf 1 count 4
+          pins {d V2 g VCP s N4 b VDD} id 4.104e-6 gmid 23.4632 lookup {pmos 0.5u tt 27 23.4632 --vds 0.6 --vsb 0.3}}
     MPF  {stage output role {feedforward stage gmf} type pmos w 5.3 l 0.75 nf 5 count 4
-          pins {d OUT g V1 s VDD b VDD} id 5.46e-5 gmid 8.52976 lookup {pmos 0.75u tt 27 8.52976 --vds 0.6 --vsb 0}}
+          pins {d OUT g V1 s VDD b VDD} id 5.539e-5 gmid 8.47551 lookup {pmos 0.75u tt 27 8.47551 --vds 0.6 --vsb 0}}
     MN3  {stage output role {output stage gm3} type nmos w 5 l 0.5 nf 1 count 4
-          pins {d OUT g V2 s VSS b VSS} id 5.46e-5 gmid 15.8955 lookup {nmos 0.5u tt 27 15.8955 --vds 0.6 --vsb 0}}
+          pins {d OUT g V2 s VSS b VSS} id 5.539e-5 gmid 15.8213 lookup {nmos 0.5u tt 27 15.8213 --vds 0.6 --vsb 0}}
 }
 caps {
     CA {stage compensation role {Ca, OUT to the fold node X1} unit {w 10 l 10} count 36

@@ -58,9 +58,17 @@ test crossings-cell-nan {NaN fails} -body {
     crossings::cell iq_ua NaN
 } -returnCodes error -result {iq_ua = 'NaN', not a finite number}
 
-test crossings-cell-unknown {a figure with no binding row fails} -body {
+test crossings-cell-settle {settling just over 3 us misses, 3 us does not} -body {
+    list [crossings::cell settle_us 3.0] [crossings::cell settle_us 3.001]
+} -result {{3.00 0} {{3.00 MISS (max 3)} 1}}
+
+test crossings-cell-slew {negative slew just under 0.5 V/us misses, 0.5 V/us does not} -body {
+    list [crossings::cell slew_neg_vpus 0.5] [crossings::cell slew_neg_vpus 0.499]
+} -result {{0.50 0} {{0.50 MISS (min 0.5)} 1}}
+
+test crossings-cell-unknown {a figure with no row fails} -body {
     crossings::cell slew 1.0
-} -returnCodes error -result {no binding row for figure 'slew'}
+} -returnCodes error -result {no row for figure 'slew'}
 
 # WORST CASES
 test crossings-worst-min-first {the lower gain is worst when it comes first} -body {

@@ -33,10 +33,11 @@ set usage "usage: notaffa STAGE TARGET
        notaffa gmid DEVICE L CORNER TEMP GMID \[--vds V\] \[--vsb V\]
        notaffa sweep TABLE
        notaffa headroom TARGET
+       notaffa offset TARGET \[--samples N\]
 
 Stages (in order): target characterise size predict netlist bench layout views.
-Built so far: target, characterise, netlist, check, gmid, sweep and
-headroom. Until the size stage exists, netlist reads the hand-chosen
+Built so far: target, characterise, netlist, check, gmid, sweep,
+headroom and offset. Until the size stage exists, netlist reads the hand-chosen
 sizing/NAME.tcl. The cells
 affc_pair and affc_caparray are drawn from cells/*.dict by `make`."
 
@@ -67,16 +68,16 @@ proc built_words {} {
     lsort [regsub -all {,|\s+and\s+|\s+} [string trim $words] { }]
 }
 
-test notaffa-built-words {the usage lists target, characterise, netlist, check, gmid, sweep and headroom as built} -body {
+test notaffa-built-words {the usage lists target, characterise, netlist, check, gmid, sweep, headroom and offset as built} -body {
     built_words
-} -result {characterise check gmid headroom netlist sweep target}
+} -result {characterise check gmid headroom netlist offset sweep target}
 
 test notaffa-built-dispatch {every built word without arguments prints its own usage} -body {
     lmap word [built_words] {
         lassign [notaffa $word] status output errors
         list $word $status [string match "notaffa: usage: notaffa $word *" $errors]
     }
-} -result {{characterise 1 1} {check 1 1} {gmid 1 1} {headroom 1 1} {netlist 1 1} {sweep 1 1} {target 1 1}}
+} -result {{characterise 1 1} {check 1 1} {gmid 1 1} {headroom 1 1} {netlist 1 1} {offset 1 1} {sweep 1 1} {target 1 1}}
 
 foreach word {netlist headroom} {
     test notaffa-built-$word "notaffa $word is built and prints its own usage without a target" -body {
