@@ -122,7 +122,9 @@ First review
      - minor
      - Noise and PSRR stay stretch rows that print their figures. The
        Cm-charging branch gets 2.6 uA or more.
-     - step 8 (stretch rows in signoff)
+     - signoff stretch rows settling, slew_neg, psrr and noise on the
+       schematic at every locked corner (``doc/affc.rst``; the pull-up
+       carries 4.1 uA at tt); step 8 (stretch rows after extraction)
    * - R11
      - ngspice ignores a temperature set before ``reset``, a failed
        ``meas`` exits 0, tclsh exits 0 after failed tests, and a test under
@@ -191,8 +193,8 @@ Second review
      - serious
      - The crossings run the loop and step benches, add ss and ff at -40 C
        with bcs passives, and run first on the schematic at step 6.
-     - ``doc/crossings.rst`` (loop and supply benches on the schematic at
-       the crossings); step 12 (step bench and extracted layout); row
+     - ``doc/crossings.rst`` (loop, supply and step benches on the
+       schematic at the crossings); step 12 (extracted layout); row
        notaffa:crossings
    * - S3
      - The target has no bandwidth key, so the 2.0 MHz is fixed in the
@@ -235,8 +237,8 @@ Second review
        the step bench and the datasheet's input range use these levels, and
        the loop gain is checked at both.
      - signoff loop rows at vcm -0.15, 0 and 0.15 V, ``bin/notaffa
-       headroom`` at both levels; step 5, step 6; rows notaffa:sizing and
-       notaffa:benches
+       headroom`` at both levels, ``benches/step.sp`` between the two
+       levels; step 5; row notaffa:sizing
 
 Review of the revised plan
 --------------------------

@@ -152,7 +152,12 @@ proc results::simulate {dir deck} {
     if {![file isfile $label]} {
         fail "$label: no such deck"
     }
+    # ngspice evaluates the OSDI devices on num_threads threads (two unless
+    # set) whatever OMP_NUM_THREADS says, so the run folder's copy sets one.
     file copy -force $spiceinit $dir
+    set channel [open [file join $dir .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
 
     # The environment and the working folder are the process's own, so both
     # are put back whatever ngspice does.

@@ -292,6 +292,15 @@ test results-simulate-1 {a real run returns the output it leaves in ngspice.out}
         [within [dict get $taken id_ua] 128.664 1e-5] [within [dict get $taken gm_id] 9.6599 1e-5]
 } -result {1 1 1 1}
 
+test results-simulate-threads {the run folder's .spiceinit is the kit's with one thread set last} -body {
+    set folder [run_folder op]
+    results::simulate $folder op.cir
+    set kit [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    set copy [read_text [file join $folder .spiceinit]]
+    list [string equal -length [string length $kit] $kit $copy] \
+        [string trim [string range $copy [string length $kit] end]]
+} -result {1 {set num_threads=1}}
+
 test results-simulate-tran {a real RC step gives its analytic figures} -body {
     set folder [run_folder tran]
     set taken [results::figures tran.cir [results::simulate $folder tran.cir] {delay vout_at vout_avg}]

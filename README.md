@@ -14,9 +14,12 @@ dicts, and it characterises both MOS devices over corner, temperature and
 channel length into the gm/ID tables that sizing will read. The amplifier
 itself exists at transistor level from a hand-chosen design point
 (`sizing/paper.tcl`), which `bin/notaffa netlist` writes as
-`build/paper/affc.spice`. Sign-off measures its loop and supply rows on that
-schematic at every locked corner, and they hold there. Nothing is signed
-off yet, because `affc` has no layout. The amplifier, its design point and
+`build/paper/affc.spice`. Sign-off measures every row of the specification
+on that schematic at every locked corner, the offset over 30 Monte Carlo
+samples. Every binding row holds there, and of the stretch rows the
+settling and the negative slew hold while the supply rejection and the
+noise miss, as budgeted. Nothing is signed off yet, because `affc` has no
+layout. The amplifier, its design point and
 its measured figures are described in `doc/affc.rst`.
 
 | cell | contents | sizes from |
@@ -168,9 +171,23 @@ repeating instances instead of using `m=`.
 |---|---|
 | `benches/loop.sp` | gain_db at 0.1 Hz, gbw_mhz and pm_deg from a double-injection probe between OUT and INN, input at VDD/2 + vcm |
 | `benches/supply.sp` | iq_ua (VDD current plus reference current) and vos_mv (OUT minus INP), input at mid-rail |
+| `benches/offset.sp` | vos_mv and iq_ua as the supply bench, run once a Monte Carlo sample with the kit's mismatch |
+| `benches/step.sp` | settle_us (1 % of the 0.3 V step from VDD/2 - 0.15 V to VDD/2 + 0.15 V and back, worse edge), slew_neg_vpus (falling, 80 % to 20 %), each edge's settling time and the overshoot and undershoot in mV |
+| `benches/psrr.sp` | psrr_db from VDD to OUT at 10 kHz, input held at mid-rail |
+| `benches/noise.sp` | vn_nv, the input-referred noise density at 1 kHz |
 
-Both are plain ngspice decks that sign-off runs with its models, corner
-parameters and the netlist.
+All are plain ngspice decks in unity gain with the full load, which
+sign-off runs with its models, corner parameters and the netlist. The offset
+bench runs at tt over 30 fixed-seed samples, the others at every locked
+corner.
+
+    bin/notaffa offset targets/paper.tcl [--samples N]
+
+runs our own Monte Carlo of the offset bench at tt (seeds 1 to N, 30 by
+default, as sign-off numbers its samples) and prints the mean, the sigma and
+3 sigma of the offset, the least and greatest supply current, and the
+Pelgrom estimate of the sigma from the kit's mismatch parameters, split
+into the input pair, the fold's sources and the mirror.
 
     bin/notaffa headroom targets/paper.tcl
 
@@ -178,8 +195,8 @@ runs an operating point of the netlist at every locked corner with the input
 at VDD/2 - 0.15 V and VDD/2 + 0.15 V, and prints the device with the least
 VDS - VDSAT at each. It fails when any device keeps less than 50 mV.
 Diode-connected devices are left out, and the first lines name them.
-`doc/crossings.tcl` runs both benches at the crossings beyond the locked
-corners, outside CI, for `doc/crossings.rst`.
+`doc/crossings.tcl` runs the loop, supply and step benches at the crossings
+beyond the locked corners, outside CI, for `doc/crossings.rst`.
 
 ## Ring check
 
@@ -245,7 +262,7 @@ must not be edited.
 | folder | contents |
 |---|---|
 | bin/ | `notaffa`, the entry point |
-| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins), `paper` (the paper's model and strategies) |
+| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins), `paper` (the paper's model and strategies), `offset` (Pelgrom estimate and own Monte Carlo), `step` (a second reading of the step waveform) |
 | sizing/ | hand-chosen sizing dicts, one a target |
 | benches/ | ngspice decks that sign-off runs |
 | cells/ | cell schematics in SPICE and the dicts that size them |
