@@ -2,11 +2,11 @@ package provide notaffa::offset 1.0
 package require notaffa::target
 package require notaffa::netlist
 package require notaffa::results
+package require notaffa::headroom
 
 namespace eval offset {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pairs {M1A M1B MPS1 MPS2 MNB1 MNB2}    ;# matched pairs, the input pair first
-    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable samples 30
     variable samples_max 999
     variable corner tt
@@ -194,17 +194,6 @@ proc offset::dominant {parts} {
 
 # OPERATING POINT
 
-# ngspice let names cannot hold dots, so each figure gets a flat name.
-proc offset::figure_name {instance field} {
-    return [string tolower $instance]_$field
-}
-
-proc offset::vector {instance stage type field} {
-    variable models
-    set model [dict get $models $type]
-    return "@n.xdut.x[string tolower $stage].x[string tolower $instance].n$model\[$field\]"
-}
-
 # Instances of the matched pairs as {NAME_i stage type}
 proc offset::instances {sizing} {
     variable pairs
@@ -229,8 +218,8 @@ proc offset::prints {sizing} {
         lassign $item instance stage type
         set printed {}
         foreach field {gm ids} {
-            set name [figure_name $instance $field]
-            append text "let $name = [vector $instance $stage $type $field]\n"
+            set name [headroom::figure_name $instance $field]
+            append text "let $name = [headroom::vector $instance $stage $type $field]\n"
             lappend printed $name
         }
         append text "print [join $printed]\n"
@@ -263,13 +252,13 @@ proc offset::terms {sizing figures} {
         foreach name [list $first $second] {
             for {set i 1} {$i <= [dict get $one count]} {incr i} {
                 foreach field {gm ids} {
-                    set figure [figure_name ${name}_$i $field]
+                    set figure [headroom::figure_name ${name}_$i $field]
                     if {![dict exists $figures $figure]} {
                         fail "no operating-point figure $figure"
                     }
                 }
-                set gm [expr {$gm + [dict get $figures [figure_name ${name}_$i gm]] / 2.0}]
-                set id [expr {$id + [dict get $figures [figure_name ${name}_$i ids]] / 2.0}]
+                set gm [expr {$gm + [dict get $figures [headroom::figure_name ${name}_$i gm]] / 2.0}]
+                set id [expr {$id + [dict get $figures [headroom::figure_name ${name}_$i ids]] / 2.0}]
             }
         }
         if {$gm <= 0 || $id <= 0} {

@@ -102,8 +102,8 @@ proc plain_run {name sizing} {
     set gm 0.0
     set id 0.0
     for {set i 1} {$i <= [dict get $sizing devices M1A count]} {incr i} {
-        set gm [expr {$gm + [dict get $figures [offset::figure_name M1A_$i gm]]}]
-        set id [expr {$id + [dict get $figures [offset::figure_name M1A_$i ids]]}]
+        set gm [expr {$gm + [dict get $figures [headroom::figure_name M1A_$i gm]]}]
+        set id [expr {$id + [dict get $figures [headroom::figure_name M1A_$i ids]]}]
     }
     return [dict create vos_mv [dict get $figures vos_mv] gmid [expr {$gm / $id}]]
 }
