@@ -186,13 +186,6 @@ proc headroom::report {title points} {
 
 # COMMAND
 
-proc headroom::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc headroom::cli_headroom {args} {
     variable root
     variable levels
@@ -200,25 +193,7 @@ proc headroom::cli_headroom {args} {
     if {[llength $args] != 1} {
         fail "usage: notaffa headroom TARGET"
     }
-    set target [target::read [lindex $args 0]]
-    set name [dict get $target name]
-    set path sizing/$name.tcl
-    if {![file isfile [file join $root $path]]} {
-        fail "$path: no such sizing file"
-    }
-    set sizing [netlist::check $path [netlist::read_dict [file join $root $path]]]
-    if {[dict get $sizing target] ne $name} {
-        fail "$path: target '[dict get $sizing target]' is not $name"
-    }
-
-    # A netlist written from older sizes would measure the wrong circuit.
-    set netlist build/$name/affc.spice
-    if {![file isfile [file join $root $netlist]]} {
-        fail "$netlist: no such netlist (run make netlist)"
-    }
-    if {[read_text [file join $root $netlist]] ne [netlist::write $sizing]} {
-        fail "$netlist: not the netlist of $path (run make netlist)"
-    }
+    lassign [netlist::built [lindex $args 0]] name sizing netlist
 
     set corners [target::locked [file join $root signoff affc.limits.toml]]
     set instances [instances $sizing]

@@ -351,6 +351,36 @@ proc netlist::write {sizing} {
 
 # COMMAND
 
+# Name, checked sizing dict and netlist path (from the root) of the target
+# at PATH, failing when the built netlist is not the one its sizing writes
+proc netlist::built {path} {
+    variable root
+    package require notaffa::target
+    set target [target::read $path]
+    set name [dict get $target name]
+    set sizing_path sizing/$name.tcl
+    if {![file isfile [file join $root $sizing_path]]} {
+        fail "$sizing_path: no such sizing file"
+    }
+    set sizing [check $sizing_path [read_dict [file join $root $sizing_path]]]
+    if {[dict get $sizing target] ne $name} {
+        fail "$sizing_path: target '[dict get $sizing target]' is not $name"
+    }
+
+    # A netlist written from older sizes would measure the wrong circuit.
+    set netlist build/$name/affc.spice
+    if {![file isfile [file join $root $netlist]]} {
+        fail "$netlist: no such netlist (run make netlist)"
+    }
+    set channel [open [file join $root $netlist]]
+    set text [read $channel]
+    close $channel
+    if {$text ne [write $sizing]} {
+        fail "$netlist: not the netlist of $sizing_path (run make netlist)"
+    }
+    return [list $name $sizing $netlist]
+}
+
 proc netlist::sizing_path {name} {
     variable root
     return [file join $root sizing $name.tcl]

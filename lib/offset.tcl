@@ -397,25 +397,7 @@ proc offset::cli_offset {args} {
     variable corner
 
     lassign [options $args] path count
-    set target [target::read $path]
-    set name [dict get $target name]
-    set sizing_path sizing/$name.tcl
-    if {![file isfile [file join $root $sizing_path]]} {
-        fail "$sizing_path: no such sizing file"
-    }
-    set sizing [netlist::check $sizing_path [netlist::read_dict [file join $root $sizing_path]]]
-    if {[dict get $sizing target] ne $name} {
-        fail "$sizing_path: target '[dict get $sizing target]' is not $name"
-    }
-
-    # A netlist written from older sizes would measure the wrong circuit.
-    set netlist build/$name/affc.spice
-    if {![file isfile [file join $root $netlist]]} {
-        fail "$netlist: no such netlist (run make netlist)"
-    }
-    if {[read_text [file join $root $netlist]] ne [netlist::write $sizing]} {
-        fail "$netlist: not the netlist of $sizing_path (run make netlist)"
-    }
+    lassign [netlist::built $path] name sizing netlist
 
     set found [lsearch -inline -index 1 [target::locked [file join $root signoff affc.limits.toml]] $corner]
     if {![llength $found]} {
