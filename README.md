@@ -27,17 +27,19 @@ its measured figures are described in `doc/affc.rst`.
 | affc_pair | NMOS input pair, common-centroid in two rows with dummies, inside a ptap ring | `cells/affc_pair.dict` |
 | affc_caparray | Ca and Cm as arrays of unit cap_cmim with one shared ring of dummy units | `cells/affc_caparray.dict` |
 
-At commit 5e5eb12, `make test` passed 823 tcltest cases and failed one, the
-listed miss target-safe-memory. `signoff run signoff/affc.toml` then passed
-drc, lvs, pex, faults and lock for both cells, measured every loop and
-supply row of `affc` on the schematic at every locked corner and input
-level (all met), and ended with
+At commit 36534fa, `.ci/run` on a clean clone with an empty HOME passed 973
+tcltest cases and failed one, the listed miss target-safe-memory.
+`signoff run signoff/affc.toml` then passed drc, lvs, pex and faults for
+both cells, measured every row of `affc` on the schematic at every locked
+corner and input level, and ended with
 
-    SIGNOFF OPEN affc (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+    SIGNOFF OPEN affc (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
 
 because `affc` has no layout yet, so its rows stay open for the extracted
-netlist, and the offset, step, supply-rejection and noise benches are not
-written. Every open item is listed in `signoff/pending`.
+netlist. The lock check has nothing to compare in a clone outside the
+project's folder. Run in the project's own folder at commit 50bbeba, the
+same command passed lock as well (5 passed). Every open item is listed in
+`signoff/pending`.
 
 The paper's AFFC model is derived from node equations in
 `doc/paper_model.rst`, and `lib/paper.tcl` recomputes both of the paper's
