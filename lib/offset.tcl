@@ -283,8 +283,9 @@ proc offset::op_deck {bench corner netlist sizing} {
     return [list [results::compose $text $corner 0 $netlist] $names]
 }
 
-# The bench for one Monte Carlo sample, as sign-off runs it: the corner's
-# mismatch section and the seed after the title line
+# The bench for one Monte Carlo sample: the corner's MOS mismatch section
+# and the seed after the title line. Sign-off also takes the caps' mismatch
+# sections, which carry no DC current, so the offsets come out the same.
 proc offset::sample_deck {bench corner seed netlist} {
     netlist::count "seed" $seed
     dict set corner mos [dict get $corner mos]_mismatch

@@ -9,6 +9,7 @@ file mkdir $runs
 lappend auto_path [file join $root lib]
 package require notaffa::results
 package require notaffa::netlist
+package require notaffa::headroom
 source [file join $root tests cases loop_check decks.tcl]
 
 set db_limit 1                                  ;# dB, output noise over gain against the bench
@@ -121,11 +122,10 @@ proc output_noise {corner} {
 }
 
 # OPERATING POINT
+# ngspice name of PARAMETER of repeat INDEX of device NAME
 proc instance {sizing name index parameter} {
     set device [dict get $sizing devices $name]
-    set stage [string tolower [dict get $device stage]]
-    set model [dict get $::models [dict get $device type]]
-    return "@n.xdut.x$stage.x[string tolower $name]_$index.n$model\[$parameter\]"
+    return [headroom::vector ${name}_$index [dict get $device stage] [dict get $device type] $parameter]
 }
 
 # gm and ids summed over the instances of every side, the bias of its
