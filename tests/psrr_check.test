@@ -322,6 +322,16 @@ test lockin-garbled-window {a garbled window fails} -body {
 } -returnCodes error -errorCode NOTAFFA -result {t.sp: lock-in stop '1e-4s' is not a number}
 
 # DECK TEMPLATES
+test lockin-tables-generated {the committed lock-in tables are what tables.tcl writes} -body {
+    set folder [file join $runs tables]
+    file delete -force $folder
+    file mkdir $folder
+    exec [info nameofexecutable] [file join $cases tables.tcl] $folder
+    lmap name {sine.txt no_time.txt falling.txt garbled.txt} {
+        expr {[read_text [file join $folder $name]] eq [read_text [file join $cases $name]]}
+    }
+} -result {1 1 1 1}
+
 # TOLERANCES
 test within-limits {a limit either side} -body {
     list [within psrr_db 47.0 47.99 1] [within psrr_db 47.0 46.01 1] \

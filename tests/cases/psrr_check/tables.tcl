@@ -1,5 +1,11 @@
-# Writes the lock-in's test tables into this folder. Run it with tclsh after a change.
+# Writes the lock-in's test tables (sine, no_time, falling and garbled.txt)
+# into this folder, or into the folder given as its argument. Run it with
+# tclsh after a change; tests/psrr_check.test holds the committed tables to
+# what it writes.
 set folder [file dirname [file normalize [info script]]]
+if {[llength $argv] == 1} {
+    set folder [file normalize [lindex $argv 0]]
+}
 set pi [expr {acos(-1)}]
 set omega [expr {2 * $pi * 1e4}]
 
