@@ -34,12 +34,14 @@ set usage "usage: notaffa STAGE TARGET
        notaffa sweep TABLE
        notaffa headroom TARGET
        notaffa offset TARGET \[--samples N\]
+       notaffa relations
+       notaffa margin --gain-db G --beta B --poles \"P1 P2 ...\" \[--zeros \"Z1 ...\"\]
 
 Stages (in order): target characterise size predict netlist bench layout views.
 Built so far: target, characterise, netlist, check, gmid, sweep,
-headroom and offset. Until the size stage exists, netlist reads the hand-chosen
-sizing/NAME.tcl. The cells
-affc_pair and affc_caparray are drawn from cells/*.dict by `make`."
+headroom, offset, relations and margin. Until the size stage exists,
+netlist reads the hand-chosen sizing/NAME.tcl. The cells affc_pair and
+affc_caparray are drawn from cells/*.dict by `make`."
 
 # HELP
 
@@ -68,16 +70,17 @@ proc built_words {} {
     lsort [regsub -all {,|\s+and\s+|\s+} [string trim $words] { }]
 }
 
-test notaffa-built-words {the usage lists target, characterise, netlist, check, gmid, sweep, headroom and offset as built} -body {
+test notaffa-built-words {the usage lists target, characterise, netlist, check, gmid, sweep, headroom, offset, relations and margin as built} -body {
     built_words
-} -result {characterise check gmid headroom netlist offset sweep target}
+} -result {characterise check gmid headroom margin netlist offset relations sweep target}
 
-test notaffa-built-dispatch {every built word without arguments prints its own usage} -body {
+# relations takes no arguments, so it is given one that it must refuse.
+test notaffa-built-dispatch {every built word without arguments, or relations with one, prints its own usage} -body {
     lmap word [built_words] {
-        lassign [notaffa $word] status output errors
-        list $word $status [string match "notaffa: usage: notaffa $word *" $errors]
+        lassign [expr {$word eq "relations" ? [notaffa $word extra] : [notaffa $word]}] status output errors
+        list $word $status [string match "notaffa: usage: notaffa $word*" $errors]
     }
-} -result {{characterise 1 1} {check 1 1} {gmid 1 1} {headroom 1 1} {netlist 1 1} {offset 1 1} {sweep 1 1} {target 1 1}}
+} -result {{characterise 1 1} {check 1 1} {gmid 1 1} {headroom 1 1} {margin 1 1} {netlist 1 1} {offset 1 1} {relations 1 1} {sweep 1 1} {target 1 1}}
 
 foreach word {netlist headroom} {
     test notaffa-built-$word "notaffa $word is built and prints its own usage without a target" -body {
@@ -133,5 +136,73 @@ foreach word {check target} {
         notaffa_at_root $word
     } -result [list 1 {} "notaffa: usage: notaffa $word TARGET"]
 }
+
+# MARGIN AND RELATIONS
+# The routine itself is held in tests/theory.test; these hold the command.
+
+test notaffa-margin-article {notaffa margin prints the article's three-pole loop} -body {
+    notaffa margin --gain-db 60 --beta 0.1 --poles "-1e6 -5e6 -50e6"
+} -result {0 {loop_gain_db         40.000
+crossover_hz         2.11572e+07
+pm_deg               -6.93
+gm_db                -3.44
+phase_crossover_hz   1.74642e+07} {}}
+
+test notaffa-margin-right-zero {a right-half-plane zero and a phase that never reaches -180 deg are said plainly} -body {
+    notaffa margin --gain-db 40 --beta 1 --poles "-1e3" --zeros "1e6"
+} -result {0 {loop_gain_db         40.000
+crossover_hz         100499
+pm_deg               84.83
+gm_db                none
+phase_crossover_hz   none (the loop phase never reaches -180 deg)
+note: right-half-plane zero at 1e+06 Hz, taken as phase lag} {}}
+
+# The pair re,im is both roots, so a Q = 500 pair at 1 MHz peaks through 1.
+test notaffa-margin-pair {a complex pair given as re,im can make the loop cross more than once, which is refused} -body {
+    lrange [notaffa margin --gain-db 40 --beta 1 --poles "-1 -1e3,1e6" --zeros "-1e4"] 0 1
+} -result {1 {}}
+
+foreach {name arguments message} {
+    unity {--gain-db 20 --beta 0.1 --poles "-1e6"}
+        {no crossover: the loop gain at DC is 1 (0.000 dB), not above 1}
+    beta-zero {--gain-db 60 --beta 0 --poles "-1e6"}
+        {--beta: 0.0 is not above 0 and at most 1}
+    beta-above {--gain-db 60 --beta 1.0001 --poles "-1e6"}
+        {--beta: 1.0001 is not above 0 and at most 1}
+    right-pole {--gain-db 60 --beta 0.1 --poles "-1e6 5e6"}
+        {pole 5e+06: its real part is not negative, so the open loop is not stable and a phase margin does not apply}
+    real-pair {--gain-db 60 --beta 0.1 --poles "-1e6,0"}
+        {--poles: '-1e6,0' has no imaginary part; give a real root as one number}
+    half-pair {--gain-db 60 --beta 0.1 --poles "-1e6,"}
+        {--poles: '-1e6,': '' is not a number}
+    garbled-gain {--gain-db 6x --beta 0.1 --poles "-1e6"}
+        {--gain-db: '6x' is not a number}
+    empty {--gain-db 60 --beta 0.1 --poles ""}
+        {--poles: no poles given}
+    twice {--gain-db 60 --beta 0.1 --poles "-1e6" --poles "-2e6"}
+        {--poles is given twice}
+    odd {--gain-db 60 --beta 0.1 --poles}
+        {usage: notaffa margin --gain-db G --beta B --poles "P1 P2 ..." ?--zeros "Z1 ..."?}
+} {
+    test notaffa-margin-$name "notaffa margin refuses $arguments" -body {
+        notaffa margin {*}$arguments
+    } -result [list 1 {} "notaffa: $message"]
+}
+
+test notaffa-margin-garbled-list {a pole list that is not a Tcl list is refused} -body {
+    notaffa margin --gain-db 60 --beta 0.1 --poles "\{-1e6"
+} -result [list 1 {} "notaffa: --poles: '\{-1e6' is not a list of frequencies"]
+
+test notaffa-margin-missing {a missing --poles is named, with the usage} -body {
+    notaffa margin --gain-db 60 --beta 0.1
+} -result {1 {} {notaffa: --poles is missing
+usage: notaffa margin --gain-db G --beta B --poles "P1 P2 ..." ?--zeros "Z1 ..."?}}
+
+test notaffa-relations {notaffa relations prints both strategies beside the paper} -body {
+    lassign [notaffa relations] status output errors
+    set lines [split $output \n]
+    list $status $errors [lindex $lines 3] [lindex $lines 4] [lindex $lines 5] [lindex $lines 8] \
+        [lindex $lines 9] [lindex $lines end-2]
+} -result {0 {} {gma/gm1                4.000        2.000        halved by lowpower} {Ca/Ca_butterworth      1.000        0.762        0.76 (24 % less)} {Q                      0.707        0.762        0.707, 0.761} {PM at GBW (deg)        74.3         60.0         74, 60} {from the zero (deg)    14.0         26.6         14 (butterworth)} {  dominant capacitor Ca: -23.8 % (the paper: -24 %)}}
 
 cleanupTests

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
-package require notaffa::paper
+package require notaffa::theory
 package require notaffa::results
 
 set cases [file join $root tests cases paper]
@@ -45,8 +45,8 @@ set circuit {gm1 10e-6 gm2 2e-6 gm3 16e-3 gmf 22e-6 r1 1e9 r2 1e9 rl 25e3
 set other {gm1 20e-6 gm2 3e-6 gm3 32e-3 gmf 40.5e-6 r1 0.5e9 r2 2e9 rl 25e3
     c1 0.15e-12 cm 8e-12 cl 100e-12}
 
-set printed $paper::printed
-set relations [paper::relations $circuit]
+set printed $theory::paper::printed
+set relations [theory::paper::relations $circuit]
 set butterworth [dict get $relations butterworth]
 set lowpower [dict get $relations lowpower]
 
@@ -63,17 +63,17 @@ set hand {adc 8e9 gbw 3.3333333e6 p1 4.1666667e-4 z 1.3333333e7 w0 8.9442719e6
     q 0.67082039 cancel 1.0 gma_gm3 0.0025}
 
 test paper-model-hand {every figure of the model agrees with the hand calculation} -body {
-    set figures [paper::model [dict merge $circuit {gma 40e-6 ca 3e-12}]]
+    set figures [theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 3e-12}]]
     lmap name [dict keys $hand] {within [dict get $figures $name] [dict get $hand $name] 1e-6}
 } -result {1 1 1 1 1 1 1 1}
 
 test paper-model-keys {the model gives exactly these figures} -body {
-    dict keys [paper::model [dict merge $circuit {gma 40e-6 ca 3e-12}]]
+    dict keys [theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 3e-12}]]
 } -result {adc p1 gbw z w0 q cancel gma_gm3}
 
 test paper-model-gma {doubling gma doubles w0^2 and z and leaves gbw and 1/(q w0) alone} -body {
-    set one [paper::model [dict merge $circuit {gma 40e-6 ca 3e-12}]]
-    set two [paper::model [dict merge $circuit {gma 80e-6 ca 3e-12}]]
+    set one [theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 3e-12}]]
+    set two [theory::paper::reduced [dict merge $circuit {gma 80e-6 ca 3e-12}]]
     list [within [expr {[dict get $two w0] ** 2}] [expr {2 * [dict get $one w0] ** 2}] 1e-9] \
         [within [dict get $two z] [expr {2 * [dict get $one z]}] 1e-9] \
         [within [dict get $two gbw] [dict get $one gbw] 1e-9] \
@@ -82,8 +82,8 @@ test paper-model-gma {doubling gma doubles w0^2 and z and leaves gbw and 1/(q w0
 } -result {1 1 1 1}
 
 test paper-model-ca {doubling Ca halves 1/(q w0), gbw and z and leaves w0 alone} -body {
-    set one [paper::model [dict merge $circuit {gma 40e-6 ca 3e-12}]]
-    set two [paper::model [dict merge $circuit {gma 40e-6 ca 6e-12}]]
+    set one [theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 3e-12}]]
+    set two [theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 6e-12}]]
     list [within [expr {1.0 / ([dict get $two q] * [dict get $two w0])}] \
             [expr {0.5 / ([dict get $one q] * [dict get $one w0])}] 1e-9] \
         [within [dict get $two gbw] [expr {[dict get $one gbw] / 2}] 1e-9] \
@@ -95,35 +95,40 @@ test paper-model-ca {doubling Ca halves 1/(q w0), gbw and z and leaves w0 alone}
 #   margin = 90 - atan2(x / q, 1 - x^2) + atan(gbw / z) = 90 - atan(4/7) + atan(1/4) = 74.2913
 test paper-response-hand {the margin at gbw of the Butterworth point is 90 - atan(4/7) + atan(1/4)} -body {
     set figures {adc 1e9 p1 1e-9 z 4.0 w0 2.8284271 q 0.70710678}
-    lassign [paper::response $figures 1.0] magnitude margin
+    lassign [theory::paper::response $figures 1.0] magnitude margin
     list [near $margin 74.2913 0.001] [within $magnitude [expr {hypot(1, 0.25) / hypot(7.0/8, 0.5)}] 1e-6]
 } -result {1 1}
 
 test paper-response-missing {a figure set without q fails} -body {
-    outcome {paper::response {adc 1e9 p1 1e-3 z 4.0 w0 2.83} 1.0}
+    outcome {theory::paper::response {adc 1e9 p1 1e-3 z 4.0 w0 2.83} 1.0}
 } -result {refused {paper model: no figure q}}
 
-# The pair peaks to about q x |1 + j w0/z| / (w0/gbw) = 10 x 2.1 / 2 near w0,
-# so the loop gain rises through 1 again after the first crossing near gbw.
-test paper-crossover-highest {with a peaking pair the highest crossing is taken} -body {
-    set figures {adc 1e9 p1 1e-9 gbw 1.0 z 1.0 w0 2.0 q 10.0}
-    lassign [paper::crossover $figures] w margin
-    expr {$w > 2.0}
-} -result 1
+# The pair peaks to about q / (w0/gbw) = 20 / 3 near w0 = 3, so the loop
+# gain rises through 1 again after the first crossing near gbw, and the
+# phase margin is not one figure.
+test paper-crossover-peaking {with a peaking pair the three crossings are refused, each named} -body {
+    set figures {adc 1e9 p1 1e-9 gbw 1.0 z 100.0 w0 3.0 q 20.0}
+    outcome {theory::paper::crossover $figures}
+} -match regexp -result {refused {the loop gain crosses 1 3 times, at [0-9.e+-]+ \(down, [0-9.-]+ deg\), [0-9.e+-]+ \(up, [0-9.-]+ deg\), [0-9.e+-]+ \(down, [0-9.-]+ deg\), so it has no single phase margin}}
 
 test paper-crossover-single {without peaking the crossover lies near gbw} -body {
     set figures {adc 1e9 p1 1e-9 gbw 1.0 z 4.0 w0 2.8284271 q 0.70710678}
-    lassign [paper::crossover $figures] w margin
+    lassign [theory::paper::crossover $figures] w margin
     list [near $w 1.0235 0.001] [near $margin 73.861 0.01]
 } -result {1 1}
 
-test paper-crossover-none {a loop gain below 1 at gbw / 100 fails} -body {
-    outcome {paper::crossover {adc 1e-3 p1 1e-3 gbw 1e-6 z 4.0 w0 2.83 q 0.707}}
-} -match glob -result {refused {paper model: the loop gain is below 1 from *}}
+test paper-crossover-none {a loop gain below 1 at DC has no crossover} -body {
+    outcome {theory::paper::crossover {adc 1e-3 p1 1e-3 gbw 1e-6 z 4.0 w0 2.83 q 0.707}}
+} -result {refused {no crossover: the loop gain at DC is 0.001 (-60.000 dB), not above 1}}
 
-test paper-crossover-above {a loop gain still above 1 at the end of the scan fails} -body {
-    outcome {paper::crossover {adc 1e9 p1 1e-3 gbw 1.0 z 1e-6 w0 2.83 q 0.707}}
-} -match glob -result {refused {paper model: the loop gain is still above 1 at *}}
+# q below 1/2 splits the pair into two real poles: w0 = 2 and q = 0.4 give
+# poles at 1 and 4, so the loop is 100 (1 + s/8) / ((1 + s/0.01)(1 + s)(1 + s/4))
+test paper-crossover-real-pair {an overdamped pair is two real poles} -body {
+    set figures {adc 100 p1 0.01 gbw 1.0 z 8.0 w0 2.0 q 0.4}
+    lassign [theory::paper::response $figures 1.0] magnitude margin
+    list [within $magnitude [expr {100 * hypot(1, 1 / 8.0) / (hypot(1, 100) * hypot(1, 1) * hypot(1, 0.25))}] 1e-9] \
+        [near $margin [expr {180 + (atan(1 / 8.0) - atan(100) - atan(1) - atan(0.25)) * 180 / acos(-1)}] 1e-9]
+} -result {1 1}
 
 # STRATEGIES AGAINST THE PAPER
 
@@ -154,7 +159,7 @@ test paper-butterworth-zero {the zero gives the paper's 14 deg, atan(1/4) by han
 } -result {1 1}
 
 test paper-butterworth-span {a circuit whose Butterworth Ca lies below 1e-18 F fails} -body {
-    outcome {paper::butterworth [dict merge $circuit {c1 1e-30}]}
+    outcome {theory::paper::butterworth [dict merge $circuit {c1 1e-30}]}
 } -match glob -result {refused {paper model: q w0 / gbw over Ca cannot reach 2.0 *}}
 
 test paper-lowpower-gma {the first criterion gives gma = 2 gm1} -body {
@@ -195,7 +200,7 @@ test paper-gains {gbw gain and gma cut follow from the Ca ratio and the first cr
 } -result {1 1 1}
 
 test paper-other-circuit {a second circuit gives the same ratios, so the strategies only scale gma and Ca} -body {
-    set second [paper::relations $other]
+    set second [theory::paper::relations $other]
     set result {}
     foreach strategy {butterworth lowpower} {
         foreach name {gma_gm1 q w0_gbw z_gbw margin} {
@@ -207,67 +212,74 @@ test paper-other-circuit {a second circuit gives the same ratios, so the strateg
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 test paper-lowpower-62 {a lowpower design for 62 deg at gbw needs more Ca than for 60 deg} -body {
-    set design [paper::lowpower $circuit 62.0]
+    set design [theory::paper::lowpower $circuit 62.0]
     list [near [dict get $design margin] 62.0 0.01] \
         [expr {[dict get $design ca_ratio] > [dict get $lowpower ca_ratio]}]
 } -result {1 1}
 
 # The phase margin at gbw runs from 26.57 deg (Ca at half the Butterworth
-# Ca, w0 = gbw) to 114.75 deg (four times) over the searched span.
+# Ca, w0 = gbw) to 114.75 deg (four times) over the searched span. Somewhere
+# between 100 and 105 deg (q near 1.4) the loop starts to cross 1 more than once.
 test paper-lowpower-floor {a margin just below the span's 26.57 deg fails and one just above is solved} -body {
-    list [lindex [outcome {paper::lowpower $circuit 26.5}] 0] \
-        [lindex [outcome {paper::lowpower $circuit 26.7}] 0]
+    list [lindex [outcome {theory::paper::lowpower $circuit 26.5}] 0] \
+        [lindex [outcome {theory::paper::lowpower $circuit 26.7}] 0]
 } -result {refused ok}
 
-test paper-lowpower-ceiling {a margin just above the span's 114.75 deg fails and one just below is solved} -body {
-    list [lindex [outcome {paper::lowpower $circuit 114.8}] 0] \
-        [lindex [outcome {paper::lowpower $circuit 114.7}] 0]
-} -result {refused ok}
+# Near the top of the span q is near 4 and the pair peaks, so a margin that
+# Ca reaches there is still refused, because the loop crosses 1 three times.
+test paper-lowpower-ceiling {a margin just above the span's 114.75 deg fails on the span, one just below on its three crossings} -body {
+    list [string match "*cannot reach 114.8 *" [lindex [outcome {theory::paper::lowpower $circuit 114.8}] 1]] \
+        [string match "the loop gain crosses 1 3 times, *" [lindex [outcome {theory::paper::lowpower $circuit 114.7}] 1]]
+} -result {1 1}
 
 test paper-lowpower-message {a margin out of reach is named with the span} -body {
-    outcome {paper::lowpower $circuit 120}
+    outcome {theory::paper::lowpower $circuit 120}
 } -match glob -result {refused {paper model: the phase margin at gbw over Ca from 0.5 to 4.0 times the Butterworth Ca cannot reach 120.0 (it runs from 26.565* to 114.74*)}}
 
 test paper-lowpower-garbled {a garbled margin fails} -body {
-    outcome {paper::lowpower $circuit 6O}
+    outcome {theory::paper::lowpower $circuit 6O}
 } -result {refused {paper model: phase margin: '6O' is not a number}}
 
 # INPUTS
 
 test paper-input-missing {a circuit without c1 fails naming it} -body {
-    outcome {paper::butterworth [dict remove $circuit c1]}
+    outcome {theory::paper::butterworth [dict remove $circuit c1]}
 } -result {refused {paper model: no value for c1}}
 
 test paper-input-unknown {an unknown value fails naming it} -body {
-    outcome {paper::butterworth [dict merge $circuit {c2 1e-15}]}
-} -result {refused {paper model: unknown value 'c2' (takes gm1, gm2, gm3, gmf, r1, r2, rl, c1, cm, cl)}}
+    outcome {theory::paper::butterworth [dict merge $circuit {c3 1e-15}]}
+} -result {refused {paper model: unknown value 'c3' (takes gm1, gm2, gm3, gmf, r1, r2, rl, c1, cm, cl, and c2)}}
+
+test paper-input-c2-negative {a negative c2 fails} -body {
+    outcome {theory::paper::full [dict merge $circuit {gma 40e-6 ca 3e-12 c2 -1e-15}]}
+} -result {refused {paper model: c2: -1e-15 is below 0}}
 
 test paper-input-strategy-gma {a circuit that already holds gma is refused by a strategy} -body {
-    lindex [outcome {paper::lowpower [dict merge $circuit {gma 1e-5}]}] 0
+    lindex [outcome {theory::paper::lowpower [dict merge $circuit {gma 1e-5}]}] 0
 } -result refused
 
 test paper-input-garbled {a garbled number fails} -body {
-    outcome {paper::model [dict merge $circuit {gma 4O-6 ca 3e-12}]}
+    outcome {theory::paper::reduced [dict merge $circuit {gma 4O-6 ca 3e-12}]}
 } -result {refused {paper model: gma: '4O-6' is not a number}}
 
 test paper-input-infinite {an infinite value fails} -body {
-    outcome {paper::model [dict merge $circuit {gma Inf ca 3e-12}]}
+    outcome {theory::paper::reduced [dict merge $circuit {gma Inf ca 3e-12}]}
 } -result {refused {paper model: gma: 'Inf' is not a number}}
 
 test paper-input-zero {a zero capacitance fails} -body {
-    outcome {paper::model [dict merge $circuit {gma 40e-6 ca 0}]}
+    outcome {theory::paper::reduced [dict merge $circuit {gma 40e-6 ca 0}]}
 } -result {refused {paper model: ca: 0 is not above 0}}
 
 test paper-input-octal {a number with a leading zero fails, because expr would read it as octal} -body {
-    outcome {paper::model [dict merge $circuit {gma 040e-6 ca 3e-12}]}
+    outcome {theory::paper::reduced [dict merge $circuit {gma 040e-6 ca 3e-12}]}
 } -result {refused {paper model: gma: '040e-6' is not a number}}
 
 test paper-input-negative {a negative transconductance fails} -body {
-    outcome {paper::model [dict merge $circuit {gma -40e-6 ca 3e-12}]}
+    outcome {theory::paper::reduced [dict merge $circuit {gma -40e-6 ca 3e-12}]}
 } -result {refused {paper model: gma: -40e-6 is not above 0}}
 
 test paper-input-odd {values that are not a dict fail} -body {
-    outcome {paper::model {gm1 10e-6 gm2}}
+    outcome {theory::paper::reduced {gm1 10e-6 gm2}}
 } -result {refused {paper model: values are not a dict of name and value: 'gm1 10e-6 gm2'}}
 
 # SECOND SIMULATION
@@ -278,6 +290,9 @@ proc pz_run {name values} {
     set folder [file join $::runs $name]
     file mkdir $folder
     set params ".param"
+    if {![dict exists $values c2]} {
+        dict set values c2 0
+    }
     dict for {key value} $values {
         append params " $key=[format %.8g $value]"
     }
@@ -285,7 +300,7 @@ proc pz_run {name values} {
     set channel [open [file join $folder fig1.cir] w]
     puts -nonewline $channel $text
     close $channel
-    set names {}
+    set names {crossover_hz pm_deg}
     foreach root {pole1 pole2 pole3 pole4 zero1 zero2} {
         lappend names ${root}_re ${root}_im
     }
@@ -329,7 +344,7 @@ proc pz_figures {printed} {
 proc pz_agrees {values} {
     set name [dict get $values name]
     set values [dict remove $values name]
-    set model [paper::model $values]
+    set model [theory::paper::reduced $values]
     set measured [pz_figures [pz_run $name $values]]
     set outpole [expr {[dict get $values gm3] / [dict get $values cl]}]
     list [within [dict get $measured p1] [dict get $model p1] 0.01] \
@@ -361,7 +376,7 @@ test paper-pz-gma-doubled {.pz with gma doubled agrees with the model} -body {
 } -result {1 1 1 1 1 1}
 
 test paper-pz-other {.pz of the second circuit's lowpower point agrees with the model} -body {
-    set design [paper::lowpower $other]
+    set design [theory::paper::lowpower $other]
     pz_agrees [dict merge $other [dict create name other gma [dict get $design gma] ca [dict get $design ca]]]
 } -result {1 1 1 1 1 1}
 
@@ -370,7 +385,7 @@ test paper-pz-other {.pz of the second circuit's lowpower point agrees with the 
 # (q by about 1.5 %), and z is still gma/Ca.
 test paper-pz-cancel-off {with half the cancelling gmf - gm2 the doublet splits and the pair stays within 2 %} -body {
     set values [dict remove [design_values cancel_off $lowpower {gmf 12e-6}] name]
-    set model [paper::model $values]
+    set model [theory::paper::reduced $values]
     set measured [pz_figures [pz_run cancel_off $values]]
     set outpole [expr {[dict get $values gm3] / [dict get $values cl]}]
     list [dict get $model cancel] \
@@ -380,5 +395,86 @@ test paper-pz-cancel-off {with half the cancelling gmf - gm2 the doublet splits 
         [within [dict get $measured q] [dict get $model q] 0.02] \
         [within [dict get $measured z] [dict get $model z] 0.01]
 } -result {0.5 1 1 1 1 1}
+
+# FULL TRANSFER FUNCTION AGAINST NGSPICE
+# The full transfer function neglects nothing, so .pz must give its roots,
+# and the margin routine on its roots must give what .ac measures. Each .pz
+# root is matched to the full function's root nearest to it.
+
+proc root_distance {a b} {
+    expr {hypot([lindex $a 0] - [lindex $b 0], [lindex $a 1] - [lindex $b 1]) / hypot([lindex $b 0], [lindex $b 1])}
+}
+
+proc nearest_distances {measured predicted} {
+    lmap root $measured {
+        tcl::mathfunc::min {*}[lmap other $predicted {root_distance $root $other}]
+    }
+}
+
+proc full_agrees {name values} {
+    set printed [pz_run $name $values]
+    set factored [theory::factored [theory::paper::full $values] "the paper's Fig. 1"]
+    set poles [lmap root {pole1 pole2 pole3 pole4} {
+        list [dict get $printed ${root}_re] [dict get $printed ${root}_im]}]
+    set zeros [lmap root {zero1 zero2} {
+        list [dict get $printed ${root}_re] [dict get $printed ${root}_im]}]
+
+    set hz [expr {0.5 / acos(-1.0)}]
+    set loop [theory::loop [dict get $factored gain] \
+        [lmap root [dict get $factored poles] {theory::poly_scale $root $hz}] \
+        [lmap root [dict get $factored zeros] {theory::poly_scale $root $hz}]]
+    set margins [theory::margins $loop]
+
+    set worst_pole [tcl::mathfunc::max {*}[nearest_distances $poles [dict get $factored poles]]]
+    set worst_zero [tcl::mathfunc::max {*}[nearest_distances $zeros [dict get $factored zeros]]]
+    list [llength [dict get $factored poles]] [llength [dict get $factored zeros]] \
+        [expr {$worst_pole <= 0.01}] [expr {$worst_zero <= 0.01}] \
+        [within [dict get $printed crossover_hz] [dict get $margins crossover] 0.01] \
+        [near [dict get $printed pm_deg] [dict get $margins pm] 0.5]
+}
+
+test paper-full-butterworth {.pz and .ac of the Butterworth point agree with the full transfer function} -body {
+    full_agrees full_butterworth [dict remove [design_values butterworth $butterworth] name]
+} -result {4 2 1 1 1 1}
+
+test paper-full-lowpower {.pz and .ac of the lowpower point agree with the full transfer function} -body {
+    full_agrees full_lowpower [dict remove [design_values lowpower $lowpower] name]
+} -result {4 2 1 1 1 1}
+
+# C2 at 5 % of Cm and half the cancelling gmf break assumptions 1 and 2,
+# which the full function keeps.
+test paper-full-broken {.pz and .ac agree with the full function where the reduced form's assumptions fail} -body {
+    full_agrees full_broken [dict remove [design_values broken $lowpower {c2 0.5e-12 gmf 12e-6 c1 0.6e-12}] name]
+} -result {4 2 1 1 1 1}
+
+# The numerator factors without assumption:
+#   N(s) = gm1 (gma + s Ca) (gm2 gm3 + gmf / R2 - s ((gm2 - gmf) Cm - gmf C2) ... )
+# so the zero gma/Ca is exact and the other lies at
+#   (gm2 gm3 + gmf / R2) / ((gmf - gm2) Cm + gmf C2)
+test paper-full-zeros {the full function's zeros are gma/Ca and the closed form of the doublet zero} -body {
+    set values [dict merge $circuit {gma 40e-6 ca 3e-12 c2 0.5e-12}]
+    set zeros [dict get [theory::factored [theory::paper::full $values] fig1] zeros]
+    set doublet [expr {(2e-6 * 16e-3 + 22e-6 / 1e9) / ((22e-6 - 2e-6) * 10e-12 + 22e-6 * 0.5e-12)}]
+    list [within [expr {-[lindex $zeros 0 0]}] [expr {40e-6 / 3e-12}] 1e-9] \
+        [within [expr {-[lindex $zeros 1 0]}] $doublet 1e-9]
+} -result {1 1}
+
+# At DC only the conductances and transconductances remain:
+#   D(0) = gma / (R1 R2 RL), N(0) = gm1 gma (gm2 gm3 + gmf / R2)
+test paper-full-dc {the full function's DC gain is gm1 R1 RL (gm2 gm3 R2 + gmf)} -body {
+    set values [dict merge $circuit {gma 40e-6 ca 3e-12}]
+    set gain [dict get [theory::factored [theory::paper::full $values] fig1] gain]
+    within $gain [expr {10e-6 * 1e9 * 25e3 * (2e-6 * 16e-3 * 1e9 + 22e-6)}] 1e-12
+} -result 1
+
+test paper-full-reduced {where the assumptions hold the full function's roots lie within 1 % of the reduced form} -body {
+    set values [dict remove [design_values lowpower $lowpower] name]
+    set reduced [theory::paper::reduced $values]
+    set poles [dict get [theory::factored [theory::paper::full $values] fig1] poles]
+    lassign [lindex $poles 1] re im
+    list [within [expr {-[lindex $poles 0 0]}] [dict get $reduced p1] 0.01] \
+        [within [expr {hypot($re, $im)}] [dict get $reduced w0] 0.01] \
+        [within [expr {hypot($re, $im) / (-2.0 * $re)}] [dict get $reduced q] 0.01]
+} -result {1 1 1}
 
 cleanupTests

@@ -1,5 +1,5 @@
-* paper model: Fig. 1 of the AFFC paper from ideal elements, poles and zeros from OUT over IN
-.param gm1=10u gm2=2u gm3=16m gmf=22u gma=40u r1=1e9 r2=1e9 rl=25k c1=0.1p cm=10p cl=100p ca=3.16228p
+* paper model: Fig. 1 of the AFFC paper from ideal elements, poles, zeros and the unity-gain loop from OUT over IN
+.param gm1=10u gm2=2u gm3=16m gmf=22u gma=40u r1=1e9 r2=1e9 rl=25k c1=0.1p c2=0 cm=10p cl=100p ca=3.16228p
 
 VIN in 0 dc 0 ac 1
 
@@ -11,6 +11,7 @@ C1 v1 0 {c1}
 * non-inverting second stage
 G2 0 v2 v1 0 {gm2}
 R2 v2 0 {r2}
+C2 v2 0 {c2}
 CM v2 out {cm}
 
 * output stage and feedforward stage, both inverting
@@ -40,6 +41,15 @@ let zero2_re = real(zero(2))
 let zero2_im = imag(zero(2))
 print pole1_re pole1_im pole2_re pole2_im pole3_re pole3_im pole4_re pole4_im
 print zero1_re zero1_im zero2_re zero2_im
+
+* OUT over IN is the loop gain of the unity-gain follower
+ac dec 400 100 10g
+let phase_deg = cph(v(out)) * 180 / pi
+meas ac unity when vdb(out)=0 fall=1
+meas ac phase_at find phase_deg at=unity
+let crossover_hz = unity
+let pm_deg = 180 + phase_at
+print crossover_hz pm_deg
 quit
 .endc
 .end
