@@ -58,8 +58,9 @@ First review
        as theory tests. Our own feedback-stage connection is pinned, derived
        with C1, C2 and the mirror, and checked with ``.pz`` before sizing.
      - ``tests/paper.test`` (the paper's model derived on its own in
-       ``doc/paper_model.rst``, both strategies held to the paper,
-       paper-pz-* against ngspice ``.pz`` of Fig. 1 from ideal elements);
+       ``doc/derivation.rst``, both strategies held to the paper,
+       paper-pz-* and paper-full-* against ngspice ``.pz`` and ``.ac`` of
+       Fig. 1 from ideal elements);
        step 4 (our connection and its ``.pz`` check)
    * - R4
      - The ideal lowpower point gives 60 deg at w = GBW but 56.6 deg at the
@@ -325,8 +326,9 @@ Lowpower strategy
    The lowpower design keeps gma = 2 gm1, so w0 stays at twice the
    Butterworth GBW. With Ca = c Ca_butterworth, Q = c and w0/GBW = 2c. We
    evaluated the paper's model numerically (``tclsh doc/lowpower_ratio.tcl``,
-   run for this note, and again at commit fdd9feb after it was moved onto
-   ``lib/paper.tcl``, with the same figures) and got:
+   run for this note, again at commit fdd9feb after it was moved onto
+   ``lib/paper.tcl``, and at commit 979b548 on ``lib/theory.tcl``, whose
+   crossovers come from the margin routine, with the same figures) and got:
 
    =============================  =====  ======  =========  =========  =========
    design                         Q      w0/GBW  PM at GBW  crossover  PM there

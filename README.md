@@ -42,7 +42,7 @@ same command passed lock as well (5 passed). Every open item is listed in
 `signoff/pending`.
 
 The paper's AFFC model is derived from node equations in
-`doc/paper_model.rst`, and `lib/paper.tcl` recomputes both of the paper's
+`doc/derivation.rst`, and `lib/theory.tcl` recomputes both of the paper's
 strategies through it. The same derivation for our own structure, whose
 folding node moves the zero, is not done yet.
 
@@ -143,22 +143,38 @@ holds `Error` and any line of a form that ngspice-45 was not seen to print
 in the runs recorded under `tests/fixtures/results/` fail the run, naming the deck and the
 figure.
 
-## The paper's model
+## The paper's model and the margin routine
 
-`notaffa::paper` holds the transfer function of the paper's Fig. 1 as
-`doc/paper_model.rst` derives it, and the paper's two strategies solved
-through it at w = GBW:
+`notaffa::theory` (`lib/theory.tcl`) holds the paper's Fig. 1 in two forms,
+as `doc/derivation.rst` derives them: the full transfer function, solved
+from the node equations with nothing neglected, and the reduced form that
+the paper's assumptions give. The paper's two strategies are solved through
+the reduced form at w = GBW:
 
+    bin/notaffa relations
     tclsh doc/lowpower_ratio.tcl
 
-prints Q, w0/GBW and the phase margin at GBW and at the crossover for
-butterworth, lowpower and two lowpower variants. `tests/paper.test` holds
-the strategies to the figures that the paper prints (lowpower Ca within
-0.5 % of 24 % below Butterworth, Q within 0.005) and the model to ngspice
-`.pz` of Fig. 1 built from ideal elements (`tests/cases/paper/fig1.cir`).
-The model refuses a missing, unknown, garbled or non-positive value, and
-`paper::lowpower` refuses a phase margin that Ca cannot reach between 0.5
-and 4 times the Butterworth Ca.
+The first prints gma/gm1, Ca relative to Butterworth, Q, w0/GBW and the
+phase margin with the zero's share for both strategies, beside the figures
+that the paper prints, and compares the paper's GBW and power gains without
+holding them. The second adds two lowpower variants. `tests/paper.test`
+holds the strategies to the paper (lowpower Ca within 0.5 % of 24 % below
+Butterworth, Q within 0.005, the margins at GBW within 0.5 deg), and both
+forms to ngspice `.pz` and `.ac` of Fig. 1 built from ideal elements
+(`tests/cases/paper/fig1.cir`).
+
+    bin/notaffa margin --gain-db 60 --beta 0.1 --poles "-1e6 -5e6 -50e6"
+
+prints the crossover, phase margin and gain margin of a loop given by its
+midband gain, feedback ratio, poles and optional zeros in Hz. Left
+half-plane roots have negative real parts, and a complex pair is written
+re,im. The crossover is found by a root search on the loop's magnitude, not
+read at GBW. A loop gain of 1 or less, a pole with a real part of 0 or
+more, a zero on the imaginary axis, and a loop that crosses unity more than
+once are refused with a message. A right-half-plane zero is taken as phase
+lag and named. `tests/theory.test` holds the routine to hand calculations
+and to the Feedback Amplifiers article's three-pole example (21.16 MHz,
+-6.93 deg).
 
 ## Amplifier netlist and benches
 
@@ -264,7 +280,7 @@ must not be edited.
 | folder | contents |
 |---|---|
 | bin/ | `notaffa`, the entry point |
-| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins), `paper` (the paper's model and strategies), `offset` (Pelgrom estimate and own Monte Carlo), `step` (a second reading of the step waveform) |
+| lib/ | Tcl packages of the tool: `target` (target dicts), `results` (ngspice output), `gmid` (tables and lookup), `netlist` (sizing dicts and the netlist writer), `headroom` (saturation margins), `theory` (transfer functions from node equations, roots, the margin routine, and the paper's model and strategies), `offset` (Pelgrom estimate and own Monte Carlo), `step` (a second reading of the step waveform) |
 | sizing/ | hand-chosen sizing dicts, one a target |
 | benches/ | ngspice decks that sign-off runs |
 | cells/ | cell schematics in SPICE and the dicts that size them |
