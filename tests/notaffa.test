@@ -159,8 +159,17 @@ note: right-half-plane zero at 1e+06 Hz, taken as phase lag} {}}
 
 # The pair re,im is both roots, so a Q = 500 pair at 1 MHz peaks through 1.
 test notaffa-margin-pair {a complex pair given as re,im can make the loop cross more than once, which is refused} -body {
-    lrange [notaffa margin --gain-db 40 --beta 1 --poles "-1 -1e3,1e6" --zeros "-1e4"] 0 1
-} -result {1 {}}
+    notaffa margin --gain-db 40 --beta 1 --poles "-1 -1e3,1e6" --zeros "-1e4"
+} -match glob -result {1 {} {notaffa: the loop gain crosses 1 3 times, at 100 (down, 91.15 deg), *}}
+
+test notaffa-margin-gain-limit {a gain of 300 dB is taken and one of 300.1 dB is refused} -body {
+    list [lindex [notaffa margin --gain-db 300 --beta 1e-9 --poles "-1"] 1] \
+        [notaffa margin --gain-db 300.1 --beta 1 --poles "-1"]
+} -result {{loop_gain_db         120.000
+crossover_hz         1e+06
+pm_deg               90.00
+gm_db                none
+phase_crossover_hz   none (the loop phase never reaches -180 deg)} {1 {} {notaffa: --gain-db: 300.1 is beyond 300 dB}}}
 
 foreach {name arguments message} {
     unity {--gain-db 20 --beta 0.1 --poles "-1e6"}
