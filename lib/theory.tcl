@@ -92,6 +92,16 @@ proc theory::poly_value {a z} {
     return [list $value $slope]
 }
 
+# Largest rounding of poly_value at Z: the sum of |c_k| |z|^k
+proc theory::poly_bound {a z} {
+    set size [expr {hypot([lindex $z 0], [lindex $z 1])}]
+    set bound 0.0
+    foreach c [lreverse $a] {
+        set bound [expr {$bound * $size + abs($c)}]
+    }
+    return $bound
+}
+
 # Laplace expansion along the first row. The matrices here are the node
 # equations of a few nodes, so the n! terms stay few.
 proc theory::determinant {matrix} {
@@ -204,10 +214,13 @@ proc theory::start_radii {coefficients} {
 }
 
 # Every root of POLYNOMIAL as {re im}, by the Aberth iteration. WHAT names
-# the polynomial in a refusal.
+# the polynomial in a refusal. A root is settled when its step is at the
+# last digit or its value is down to the rounding of the sum, which is as
+# close as a repeated root gets (about 1e-8 of its size for a double root).
 proc theory::roots {polynomial what} {
     variable passes
     variable pi
+    set epsilon 2.2e-16
 
     set coefficients [poly_trim $polynomial]
     if {![llength $coefficients]} {
@@ -245,6 +258,7 @@ proc theory::roots {polynomial what} {
             if {[lindex $value 0] == 0 && [lindex $value 1] == 0} {
                 continue
             }
+            set rounding [expr {16 * $epsilon * [poly_bound $coefficients $z]}]
             set sum {0.0 0.0}
             for {set j 0} {$j < $degree} {incr j} {
                 if {$j == $i} {
@@ -260,7 +274,8 @@ proc theory::roots {polynomial what} {
             set step [complex_divide $value $below "the Aberth correction of $what"]
             set z [list [expr {[lindex $z 0] - [lindex $step 0]}] [expr {[lindex $z 1] - [lindex $step 1]}]]
             lset guesses $i $z
-            if {hypot([lindex $step 0], [lindex $step 1]) > 1e-14 * hypot([lindex $z 0], [lindex $z 1])} {
+            if {hypot([lindex $step 0], [lindex $step 1]) > 1e-14 * hypot([lindex $z 0], [lindex $z 1])
+                    && hypot([lindex $value 0], [lindex $value 1]) > $rounding} {
                 set settled 0
             }
         }
@@ -274,7 +289,7 @@ proc theory::roots {polynomial what} {
 
     foreach z $guesses {
         lassign $z re im
-        if {abs($im) <= 1e-9 * hypot($re, $im)} {
+        if {abs($im) <= 1e-6 * hypot($re, $im)} {
             set im 0.0
         }
         lappend found [list $re $im]

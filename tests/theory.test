@@ -64,6 +64,23 @@ test theory-roots-spread {roots thirteen decades apart and a complex pair are al
         [within [lindex $found 3 0] -1e6 1e-9]
 } -result {1 1 1 1 1 1}
 
+# A repeated root is only found to about the square root (double) or the
+# fourth root (fourfold) of the rounding, and its spread must not show as a
+# complex pair.
+test theory-roots-double {(s+1)^2 (s+3) settles, with the double root real within 1e-7} -body {
+    set found [theory::roots {3 7 5 1} test]
+    list [lmap root $found {lindex $root 1}] \
+        [within [lindex $found 0 0] -1.0 1e-7] [within [lindex $found 1 0] -1.0 1e-7] \
+        [within [lindex $found 2 0] -3.0 1e-12]
+} -result {{0.0 0.0 0.0} 1 1 1}
+
+test theory-roots-fourfold {(s+1)^4 settles within 1e-3} -body {
+    set polynomial [theory::poly_multiply {1 2 1} {1 2 1}]
+    lmap root [theory::roots $polynomial test] {
+        expr {hypot([lindex $root 0] + 1.0, [lindex $root 1]) < 1e-3}
+    }
+} -result {1 1 1 1}
+
 test theory-roots-origin {a root at s = 0 is taken out exactly} -body {
     theory::roots {0 2 1} test
 } -result {{0.0 0.0} {-2.0 0.0}}
