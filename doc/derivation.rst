@@ -124,7 +124,8 @@ cancels against (1 + s CL/gm3). What is left is the paper's form:
    1/(Q w0) = C1 Cm / (gm2 Ca)
 
 Of these, z and w0 depend on gma, and GBW, z and Q w0 depend on Ca. w0 does
-not depend on Ca, and Q w0 does not depend on gma. This is the property that
+not depend on Ca, and Q w0 does not depend on gma, so Q itself grows with Ca
+and falls with the square root of gma. This is the property that
 Section III relies on when it says that its criteria only scale gma and Ca.
 The pair has a plain reading. Above z the feedback branch is a conductance
 gma from OUT into V1. Above its own dominant pole the high-gain block and
