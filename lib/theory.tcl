@@ -135,7 +135,10 @@ proc theory::determinant {matrix} {
 proc theory::transfer {rows input output} {
     set nodes {}
     foreach {node terms} $rows {
-        if {$node in $nodes || $node eq $input} {
+        if {$node eq $input} {
+            fail "theory: the input $input is driven and takes no equation"
+        }
+        if {$node in $nodes} {
             fail "theory: node $node has two equations"
         }
         lappend nodes $node
@@ -497,6 +500,7 @@ proc theory::phase_sine {loop w} {
 # does so more than once, the crossing whose margin is smallest in size is
 # taken and all of them are listed.
 proc theory::margins {loop} {
+    variable pi
     set found [crossings $loop]
     if {[llength $found] > 1} {
         set listed [lmap crossing $found {
@@ -505,6 +509,10 @@ proc theory::margins {loop} {
         }]
         fail "the loop gain crosses 1 [llength $found] times, at [join $listed {, }],\
             so it has no single phase margin"
+    }
+    if {![llength $found]} {
+        fail "no crossover found between [format %.4g [lindex [scan_points $loop] 0]] and\
+            [format %.4g [lindex [scan_points $loop] end]]"
     }
     lassign [lindex $found 0] crossover margin
 
@@ -517,7 +525,7 @@ proc theory::margins {loop} {
         if {($here < 0) != ($before < 0)} {
             set w180 [refine [list theory::phase_sine $loop] $last $w]
             lassign [at $loop $w180] magnitude phase
-            if {cos($phase * acos(-1.0) / 180.0) < 0} {
+            if {cos($phase * $pi / 180.0) < 0} {
                 lappend negative [list $w180 [expr {-20.0 * log10($magnitude)}]]
             }
         }

@@ -112,6 +112,10 @@ test theory-transfer-twice {a node with two equations is refused} -body {
     outcome {theory::transfer {a {a {1e-3}} a {a {1e-3}}} in a}
 } -result {refused {theory: node a has two equations}}
 
+test theory-transfer-input {an equation for the driven input is refused} -body {
+    outcome {theory::transfer {in {in {1e-3}} a {a {1e-3 1e-9} in {-1e-3}}} in a}
+} -result {refused {theory: the input in is driven and takes no equation}}
+
 test theory-transfer-singular {node equations that are zero at every s are refused} -body {
     outcome {theory::transfer {a {a {0} in {-1e-3}}} in a}
 } -result {refused {theory: the node equations are singular at every s}}
