@@ -5,8 +5,8 @@ namespace eval netlist {
     variable top affc
     variable ports {INP INN OUT IBIAS VDD VSS}
     variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
-    variable device_keys {stage role type w l nf count pins id gmid lookup}
-    variable cap_keys {stage role unit count pins c}
+    variable device_keys {group stage role type w l nf count pins id gmid lookup}
+    variable cap_keys {group stage role unit count pins c}
     variable strategies {butterworth lowpower}
     variable corners {tt ss ff sf fs}
     variable finger_max 10              ;# um, widest finger the layout draws
@@ -133,6 +133,24 @@ proc netlist::net_name {where text} {
     return $text
 }
 
+# A layout group holds one kind of device, so that one ring kind fits it.
+# KINDS maps each group seen so far to its kind and first member.
+proc netlist::group_kind {where item kind kinds_name} {
+    upvar 1 $kinds_name kinds
+    set group [dict get $item group]
+    if {![regexp {^[a-z][a-z0-9_]*$} $group]} {
+        fail "$where group: [shown $group] is not a lower-case group name"
+    }
+    if {[dict exists $kinds $group]} {
+        lassign [dict get $kinds $group] first_kind first
+        if {$first_kind ne $kind} {
+            fail "$where group: $group holds $first ($first_kind), so it cannot hold [shown $kind]"
+        }
+    } else {
+        dict set kinds $group [list $kind [lindex $where end]]
+    }
+}
+
 # Checks a sizing dict and returns it. Every number is checked here so the
 # writer can print the dict's own text.
 proc netlist::check {path sizing} {
@@ -175,12 +193,14 @@ proc netlist::check {path sizing} {
     }
 
     set used {}
+    set kinds {}
     dict for {name device} [dict get $sizing devices] {
         set where "$path: device $name"
         if {![regexp {^M[A-Z0-9_]*$} $name]} {
             fail "$where: a device name starts with M and is upper case"
         }
         require $where $device $device_keys
+        group_kind $where $device [dict get $device type] kinds
         one_line "$where role" [dict get $device role]
         set stage [dict get $device stage]
         if {![dict exists $sizing stages $stage]} {
@@ -218,6 +238,7 @@ proc netlist::check {path sizing} {
             fail "$where: a capacitor name starts with C and is upper case"
         }
         require $where $cap $cap_keys
+        group_kind $where $cap cap_cmim kinds
         one_line "$where role" [dict get $cap role]
         set stage [dict get $cap stage]
         if {![dict exists $sizing stages $stage]} {

@@ -6,3 +6,4 @@ package ifneeded notaffa::headroom 1.0 [list source [file join $dir headroom.tcl
 package ifneeded notaffa::theory 1.0 [list source [file join $dir theory.tcl]]
 package ifneeded notaffa::step 1.0 [list source [file join $dir step.tcl]]
 package ifneeded notaffa::offset 1.0 [list source [file join $dir offset.tcl]]
+package ifneeded notaffa::layout 1.0 [list source [file join $dir layout.tcl]]

@@ -1,0 +1,264 @@
+package provide notaffa::layout 1.0
+package require notaffa::netlist
+
+# Drawing helpers for the Magic layout scripts. Every coordinate is in um
+# and is snapped to the kit's manufacturing grid before Magic sees it.
+
+namespace eval layout {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable grid 0.005
+    variable cell ""
+
+    # Kit rules that the drawing derives its pitches from, in um
+    variable rules {
+        cont            0.16
+        cont_space      0.18
+        cont_gate       0.11
+        activ_cont      0.07
+        activ_space     0.21
+        activ_min_area  0.122
+        tap_gate        0.30
+        psd_activ       0.03
+        nwell_ntap      0.24
+        m1_cont         0.05
+        m1_width        0.16
+        m1_space        0.18
+        m1_area         0.09
+        via             0.19
+        via_drawn       0.20
+        via_space       0.22
+        via_enclosure   0.005
+        via_endcap      0.05
+        metal_width     0.20
+        metal_space     0.21
+        metal_area      0.144
+        wide_line       0.39
+        wide_space      0.24
+        poly_space      0.18
+    }
+}
+
+# MESSAGES
+
+# Errors carry the code NOTAFFA so a script can print them as one line.
+proc layout::fail {message} {
+    throw NOTAFFA $message
+}
+
+proc layout::rule {name} {
+    variable rules
+    if {![dict exists $rules $name]} {
+        error "layout: no kit rule '$name'"
+    }
+    return [dict get $rules $name]
+}
+
+# GEOMETRY
+
+proc layout::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# Rounds a pitch or a size up to the grid, so a derived space never falls
+# under the rule it came from.
+proc layout::snap_up {value} {
+    variable grid
+    return [format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]]
+}
+
+proc layout::box_at {x1 y1 x2 y2} {
+    magic::box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc layout::rect {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} {
+        lassign [list $x2 $x1] x1 x2
+    }
+    if {$y2 < $y1} {
+        lassign [list $y2 $y1] y1 y2
+    }
+    box_at $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# A via of Magic's contact type LAYER (via1 to via4) over an area. Magic
+# cuts an area larger than one via into an array at the kit's pitch, so an
+# array is drawn as one rectangle. The metals above and below get the kit's
+# enclosure along x, which is where the straps run.
+proc layout::via {layer x1 y1 x2 y2} {
+    set least [rule via_drawn]
+    if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
+        error "layout: $layer at ($x1, $y1) is smaller than [rule via_drawn] um"
+    }
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# One via centred on (x, y)
+proc layout::via_at {layer x y} {
+    set half [expr {[rule via_drawn] / 2.0}]
+    via $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# The layers that a via joins, by Magic's contact names
+proc layout::via_metals {layer} {
+    return [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4}
+        via4 {metal4 metal5}} $layer]
+}
+
+# RINGS
+
+# A closed tap ring of KIND (ptap or ntap) whose inner edge lies on the
+# given box, WIDTH wide, with contacts along every side and Metal1 over the
+# whole ring. Returns the outer box.
+proc layout::ring {kind x1 y1 x2 y2 {width 0.6}} {
+    if {$kind ni {ptap ntap}} {
+        error "layout: ring kind '$kind' is neither ptap nor ntap"
+    }
+    set contact ${kind}c
+    set least [expr {[rule cont] + 2 * [rule activ_cont]}]
+    if {$width < $least - 1e-9} {
+        error "layout: a $kind ring of $width um is narrower than $least um"
+    }
+    set inset [expr {($width - [rule cont]) / 2.0}]
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+        [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    lassign $outer ox1 oy1 ox2 oy2
+    foreach side [list \
+            [list $ox1 $oy1 $x1 $oy2] [list $x2 $oy1 $ox2 $oy2] \
+            [list $ox1 $oy1 $ox2 $y1] [list $ox1 $y2 $ox2 $oy2]] {
+        lassign $side sx1 sy1 sx2 sy2
+        rect $kind $sx1 $sy1 $sx2 $sy2
+        rect metal1 $sx1 $sy1 $sx2 $sy2
+        rect $contact [expr {$sx1 + $inset}] [expr {$sy1 + $inset}] \
+            [expr {$sx2 - $inset}] [expr {$sy2 - $inset}]
+    }
+    return $outer
+}
+
+# PORTS
+
+# Labels NAME on LAYER over the box and makes it a port, numbered in the
+# order the ports are made.
+proc layout::pin {name layer x1 y1 x2 y2} {
+    variable port_index
+    box_at $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+    magic::select area label
+    magic::port make [incr port_index]
+    magic::select clear
+}
+
+# Fails naming every port of the list that the cell does not carry
+proc layout::ports_present {names} {
+    magic::select top cell
+    set missing {}
+    foreach name $names {
+        if {[catch {magic::port $name index}]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        fail "no port labelled [join $missing {, }]"
+    }
+}
+
+# INPUTS
+
+# The sizing dict that make names in NOTAFFA_SIZING, checked as the netlist
+# writer checks it
+proc layout::sizing {} {
+    global env
+    if {![info exists env(NOTAFFA_SIZING)] || $env(NOTAFFA_SIZING) eq ""} {
+        fail "NOTAFFA_SIZING does not name a sizing dict"
+    }
+    set path $env(NOTAFFA_SIZING)
+    return [netlist::check $path [netlist::read_dict $path]]
+}
+
+# The members of GROUP in the sizing dict's PART (devices or caps), as a
+# dict name -> entry
+proc layout::members {sizing part group} {
+    set found [dict filter [dict get $sizing $part] script {name entry} {
+        expr {[dict get $entry group] eq $group}
+    }]
+    if {[dict size $found] == 0} {
+        fail "$part: no member of group $group in the sizing dict"
+    }
+    return $found
+}
+
+# A cell's own dict: arrangement only, comments allowed on whole lines
+proc layout::arrangement {path} {
+    if {![file isfile $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string index [string trimleft $line] 0] ne "#"} {
+            append body $line \n
+        }
+    }
+    if {[catch {dict size $body}]} {
+        fail "$path is not a Tcl dict"
+    }
+    return $body
+}
+
+# The name of the cell to draw: NOTAFFA_CELL, or the script's own
+proc layout::cell_name {default} {
+    global env
+    if {[info exists env(NOTAFFA_CELL)] && $env(NOTAFFA_CELL) ne ""} {
+        if {![regexp {^[a-z][a-z0-9_]*$} $env(NOTAFFA_CELL)]} {
+            fail "NOTAFFA_CELL: '$env(NOTAFFA_CELL)' is not a cell name"
+        }
+        return $env(NOTAFFA_CELL)
+    }
+    return $default
+}
+
+# OUTPUT
+
+# Starts a new cell in build/mag/CELL with Magic's checks and backups off.
+proc layout::start {name} {
+    variable root
+    variable cell $name
+    variable port_index 0
+    set scratch [file join [pwd] build mag $name]
+    file mkdir $scratch [file join [pwd] build gds]
+    cd $scratch
+    file delete {*}[glob -nocomplain *.mag]
+    magic::crashbackups stop
+    magic::drc off
+    magic::load $name -silent
+    magic::snap internal
+    return $scratch
+}
+
+# Magic writes to a part file that is renamed only once it holds data, so a
+# run that fails or stops halfway leaves no GDS for make to take as current.
+proc layout::write_gds {path} {
+    set part $path.part
+    magic::select top cell
+    magic::gds write $part
+    if {![file exists $part] || [file size $part] == 0} {
+        file delete $part
+        fail "no GDS written to $part"
+    }
+    file rename -force $part $path
+}
+
+# Runs BODY as a layout script's main part: any failure prints one line
+# naming the cell, removes the GDS and leaves Magic with status 1.
+proc layout::main {name gds body} {
+    file delete $gds $gds.part
+    if {[catch {uplevel 1 $body} message]} {
+        file delete $gds $gds.part
+        puts stderr "$name: $message"
+        exit 1
+    }
+    quit -noprompt
+}
