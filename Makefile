@@ -3,6 +3,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS = affc_pair affc_caparray
 GDS = $(CELLS:%=build/gds/%.gds)
 TARGET ?= paper
+SIZING = sizing/$(TARGET).tcl
 
 .PHONY: all gds target gmid gmid-tables netlist rings test clean
 
@@ -13,12 +14,14 @@ all: gds target gmid netlist
 
 gds: $(GDS)
 
-build/gds/%.gds: layout/%.tcl cells/%.dict
+# The cells are drawn from the target's sizing dict and their own
+# arrangement dict.
+build/gds/%.gds: layout/%.tcl cells/%.dict $(SIZING) lib/layout.tcl lib/netlist.tcl
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/ihp-sg13g2" || { \
 	    echo "PDK_ROOT must name the folder that holds ihp-sg13g2 (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
 	@mkdir -p build/gds build/mag/$*
 	@rm -f $@ $@.part
-	$(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
+	NOTAFFA_SIZING=$(SIZING) NOTAFFA_CELL=$* $(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
 	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
 
 # TARGET
