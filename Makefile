@@ -1,28 +1,59 @@
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
-CELLS = affc_pair affc_caparray
-GDS = $(CELLS:%=build/gds/%.gds)
 TARGET ?= paper
 SIZING = sizing/$(TARGET).tcl
+CELLS = affc_pair affc_caparray
+PAIR_SIZES = affc_pair_smallest affc_pair_largest
+CAPARRAY_SIZES = affc_caparray_smallest affc_caparray_largest
+SIZES = $(PAIR_SIZES) $(CAPARRAY_SIZES)
+GDS = $(CELLS:%=build/gds/%.gds) $(SIZES:%=build/gds/%.gds)
 
-.PHONY: all gds target gmid gmid-tables netlist rings test clean
+.PHONY: all gds sizes target gmid gmid-tables netlist rings test clean
 
 # A recipe that fails takes its target with it.
 .DELETE_ON_ERROR:
 
-all: gds target gmid netlist
+all: gds sizes target gmid netlist
 
 gds: $(GDS)
 
-# The cells are drawn from the target's sizing dict and their own
-# arrangement dict.
-build/gds/%.gds: layout/%.tcl cells/%.dict $(SIZING) lib/layout.tcl lib/netlist.tcl
+# LAYOUT
+# $(call draw,CELL,SCRIPT,SIZING) runs layout/SCRIPT.tcl in Magic to draw
+# CELL from the sizing dict and the script's own arrangement dict.
+define draw
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/ihp-sg13g2" || { \
 	    echo "PDK_ROOT must name the folder that holds ihp-sg13g2 (PDK_ROOT is '$(PDK_ROOT)')" >&2; exit 1; }
-	@mkdir -p build/gds build/mag/$*
-	@rm -f $@ $@.part
-	NOTAFFA_SIZING=$(SIZING) NOTAFFA_CELL=$* $(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
-	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
+	@mkdir -p build/gds build/mag/$(1)
+	@rm -f build/gds/$(1).gds build/gds/$(1).gds.part
+	NOTAFFA_SIZING=$(3) NOTAFFA_CELL=$(1) $(MAGIC) layout/$(2).tcl < /dev/null > build/mag/$(1)/magic.log 2>&1 || { cat build/mag/$(1)/magic.log; exit 1; }
+	@test -s build/gds/$(1).gds || { cat build/mag/$(1)/magic.log; echo "no GDS written: build/gds/$(1).gds"; exit 1; }
+endef
+
+$(CELLS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl cells/%.dict $(SIZING) lib/layout.tcl lib/netlist.tcl
+	$(call draw,$*,$*,$(SIZING))
+
+# SIZES
+# The smallest and largest sizes of each cell are drawn as cells of their
+# own, from the target's sizing with the changes in cells/sizes.dict.
+sizes: $(SIZES:%=build/sizes/%.spice)
+
+# kept after make ends, so the next make does not redraw the sizes
+.SECONDARY: $(SIZES:%=build/sizes/%.tcl)
+
+build/sizes/%.tcl: cells/sizes.tcl cells/sizes.dict $(SIZING) lib/netlist.tcl
+	tclsh cells/sizes.tcl $* $(SIZING) $@
+
+$(PAIR_SIZES:%=build/gds/%.gds): build/gds/%.gds: layout/affc_pair.tcl cells/affc_pair.dict build/sizes/%.tcl lib/layout.tcl lib/netlist.tcl
+	$(call draw,$*,affc_pair,build/sizes/$*.tcl)
+
+$(CAPARRAY_SIZES:%=build/gds/%.gds): build/gds/%.gds: layout/affc_caparray.tcl cells/affc_caparray.dict build/sizes/%.tcl lib/layout.tcl lib/netlist.tcl
+	$(call draw,$*,affc_caparray,build/sizes/$*.tcl)
+
+$(PAIR_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_pair_spice.tcl build/sizes/%.tcl lib/netlist.tcl
+	tclsh $< build/sizes/$*.tcl $* $@
+
+$(CAPARRAY_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_caparray_spice.tcl build/sizes/%.tcl lib/netlist.tcl
+	tclsh $< build/sizes/$*.tcl $* $@
 
 # TARGET
 target: build/$(TARGET)/target.dict
