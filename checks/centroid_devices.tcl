@@ -30,7 +30,8 @@ if {[llength $caps]} {
     fail "$path: group $group holds capacitors ([join $caps {, }]), not two MOS devices"
 }
 if {[dict size $devices] != 2} {
-    fail "$path: group $group holds [dict size $devices] MOS devices\
+    set size [dict size $devices]
+    fail "$path: group $group holds $size MOS device[expr {$size == 1 ? "" : "s"}]\
         ([join [dict keys $devices] {, }]), the check compares exactly two"
 }
 
