@@ -64,6 +64,11 @@ rings: $(RING_CELLS:%=build/gds/%.gds)
 	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
+.PHONY: centroid
+
+centroid: build/gds/affc_pair.gds
+	PYTHON_EXE=$(PYTHON) checks/centroid $(SIZING) build/gds/affc_pair.gds affc_pair
+
 # signoff runs even after failed tests, so every run prints both results
 test: all
 	@status=0; \

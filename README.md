@@ -235,6 +235,33 @@ named, or a missing tclsh or klayout module (point `PYTHON_EXE` at a python
 that imports `klayout.db`). It cannot tell a listed group from an unlisted
 group of the same kind and size.
 
+## Common-centroid check
+
+`make centroid` runs our own common-centroid check on the input pair:
+
+    checks/centroid SIZING GDS [CELL [GROUP]]
+
+It reads the two MOS devices of a group (`pair` unless named) from a sizing
+dict with tclsh, and their gates from the GDS with KLayout. A gate is
+Activ under GatPoly. It belongs to a device when its GatPoly reaches a label
+of the device's gate net through Cont, the metals and their vias, with
+labels read from the kit's text layers (Metal3 text is 30/25). Gates on the
+bulk net or on no labelled net are dummies or other devices and are not
+counted. A net that carries two of the gate and bulk labels at once is
+reported, and its gates are not counted either. A row is a set of gates
+whose centres lie within one grid step (0.005 um) of each other in y, and
+rows are numbered from the top. The pair passes when
+
+- each device has exactly count x nf gates,
+- the centroids of the two devices' gate centres are at most one grid step apart in x and in y,
+- both devices have the same number of gates in every row.
+
+| exit | output |
+|---|---|
+| 0 | one line per device with its units, centroid and units per row |
+| 1 | the same lines, then `centroid: reason` for every failed condition, naming the devices and figures |
+| 2 | `centroid: ...` on bad input: a missing or garbled sizing dict, an unknown group, a group that is not exactly two MOS devices, a missing or unreadable GDS, a top cell that is ambiguous or absent, or a missing tclsh or klayout module |
+
 ## CI
 
 `.ci/run` does the same as `make test` from a clean tree. It installs the
@@ -260,7 +287,7 @@ The project needs these tools of the machine, each on PATH:
 |---|---|
 | signoff | the project's sign-off: kit DRC, LVS, RC extraction, specification rows, planted faults |
 | Magic | drawing every layout from Tcl with the kit's device generators |
-| KLayout (Python module, `$PYTHON_EXE` or `python3`) | the geometry of the own guard-ring check `checks/rings` |
+| KLayout (Python module, `$PYTHON_EXE` or `python3`) | the geometry of the own guard-ring check `checks/rings` and common-centroid check `checks/centroid` |
 | netgen | LVS, called by signoff |
 | ngspice | simulation, called by signoff, the gm/ID characterisation, the benches, the headroom check and the tests' second simulations |
 | Tcl 8.6 with tcltest and tcllib (csv) | the tool, the dict readers, the schematic writers, the gm/ID tables and the tests |
