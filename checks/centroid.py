@@ -117,7 +117,7 @@ class Nets:
             self.l2n.connect(conductors[2 + 2 * index], labels)
         self.l2n.extract_netlist()
 
-    # Net labels of a point on GatPoly, or None when it lies on no net
+    # Cluster and labels of the net under a point on GatPoly
     def labels_at(self, point):
         net = self.l2n.probe_net(self.gatpoly, point)
         if net is None:
@@ -143,12 +143,16 @@ def um(value, dbu):
     return "0" if text == "-0" else text
 
 
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+# Top y of each row, top down
 def rows_of(ys, tolerance):
     rows = []
     for y in sorted(set(ys), reverse=True):
-        if rows and rows[-1][0] - y <= tolerance:
-            continue
-        rows.append((y, []))
+        if not rows or rows[-1] - y > tolerance:
+            rows.append(y)
     return rows
 
 
@@ -173,7 +177,7 @@ def check(devices, layout, top):
             names = owners + sorted(labels & bulks)
             joined.setdefault(cluster, [names, 0])[1] += 1
     for names, count in sorted(joined.values()):
-        gates = f"{count} gate{'s' if count > 1 else ''}"
+        gates = plural(count, "gate")
         if len(names) > 2:
             joined_text = ", ".join(names[:-1]) + " and " + names[-1]
         else:
@@ -184,7 +188,7 @@ def check(devices, layout, top):
     for device in devices:
         found = len(device.centres)
         if found != device.expected:
-            faults.append(f"{device.name}: {found} units, {device.expected} expected")
+            faults.append(f"{device.name}: {plural(found, 'unit')}, {device.expected} expected")
 
     # Rows, top down
     rows = rows_of([y for device in devices for x, y in device.centres], tolerance)
@@ -192,15 +196,15 @@ def check(devices, layout, top):
     for device in devices:
         counts[device.name] = [0] * len(rows)
         for x, y in device.centres:
-            row = next(index for index, (start, members) in enumerate(rows)
+            row = next(index for index, start in enumerate(rows)
                        if start - tolerance <= y <= start)
             counts[device.name][row] += 1
     first, second = devices
-    for index, (start, members) in enumerate(rows):
+    for index, start in enumerate(rows):
         ours, theirs = counts[first.name][index], counts[second.name][index]
         if ours != theirs:
-            faults.append(f"row {index + 1} at y {um(start, dbu)} um: {first.name} has {ours} "
-                          f"unit{'s' if ours != 1 else ''}, {second.name} has {theirs}")
+            faults.append(f"row {index + 1} at y {um(start, dbu)} um: {first.name} has "
+                          f"{plural(ours, 'unit')}, {second.name} has {theirs}")
 
     # Centroids
     centroids = {}
@@ -221,7 +225,7 @@ def check(devices, layout, top):
 
     lines = []
     for device in devices:
-        text = f"{device.name}: {len(device.centres)} units"
+        text = f"{device.name}: {plural(len(device.centres), 'unit')}"
         if device.name in centroids:
             x, y = centroids[device.name]
             text += f", centroid {um(x, dbu)} {um(y, dbu)} um"
