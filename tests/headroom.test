@@ -109,7 +109,7 @@ test headroom-title-moved-diode {a device made diode-connected is named in the t
 } -result {{headroom of paper: least |vds| - |vdss| over 123 device instances} {diode-connected, left out: MB0 MTRC MPR MNCT MPCP MN2D}}
 
 test headroom-title-no-diodes {without diodes the title is one line} -body {
-    headroom::title paper {devices {MK {stage output type nmos count 3 pins {d OUT g V2 s VSS b VSS}}}}
+    headroom::title paper {devices {MK {group out_n stage output type nmos count 3 pins {d OUT g V2 s VSS b VSS}}}}
 } -result {headroom of paper: least |vds| - |vdss| over 3 device instances}
 
 # DECK

@@ -308,7 +308,7 @@ test supply-branches-list {every repeat of every device with its source or drain
     {@n.xdut.xoutput.xmnu_3.nsg13_lv_nmos[ids]} -1]
 
 test supply-branches-name {the name of MB0 repeat 1 is the one ISSUE8.md gives} -body {
-    vdd_branches {devices {MB0 {stage bias type nmos count 1 pins {d IBIAS g IBIAS s VDD b VSS}}}}
+    vdd_branches {devices {MB0 {group nbias stage bias type nmos count 1 pins {d IBIAS g IBIAS s VDD b VSS}}}}
 } -result {{@n.xdut.xbias.xmb0_1.nsg13_lv_nmos[ids]} -1}
 
 test supply-branches-sum {ids of a PMOS source and an NMOS drain on VDD adds, of an NMOS source takes away} -body {

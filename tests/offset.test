@@ -259,12 +259,12 @@ test offset-dominant-orders {the greatest of unequal parts in both orders, the f
 # PAIRS FROM AN OPERATING POINT
 # Three matched pairs of one or two instances a side
 set small {devices {
-    M1A  {stage input type nmos w 5 l 2 count 2}
-    M1B  {stage input type nmos w 5 l 2 count 2}
-    MPS1 {stage input type pmos w 5 l 2 count 1}
-    MPS2 {stage input type pmos w 5 l 2 count 1}
-    MNB1 {stage input type nmos w 5 l 4 count 1}
-    MNB2 {stage input type nmos w 5 l 4 count 1}
+    M1A  {group pair stage input type nmos w 5 l 2 count 2}
+    M1B  {group pair stage input type nmos w 5 l 2 count 2}
+    MPS1 {group fold stage input type pmos w 5 l 2 count 1}
+    MPS2 {group fold stage input type pmos w 5 l 2 count 1}
+    MNB1 {group mirror stage input type nmos w 5 l 4 count 1}
+    MNB2 {group mirror stage input type nmos w 5 l 4 count 1}
 }}
 set small_figures {
     m1a_1_gm 5e-5 m1a_1_ids 1.5e-6 m1a_2_gm 5e-5 m1a_2_ids 1.5e-6

@@ -88,8 +88,8 @@ foreach {label id_w} {above 4.0001 below 0.009999} {
 # OPERATING POINTS
 
 set pair {target paper corner tt temperature 27 devices {
-    MA {stage input type nmos w 5 l 1 count 2 id 1e-6 gmid 20 lookup {}}
-    MB {stage bias type pmos w 5 l 2 count 1 id 1e-6 gmid 12 lookup {}}}}
+    MA {group pair stage input type nmos w 5 l 1 count 2 id 1e-6 gmid 20 lookup {}}
+    MB {group pbias stage bias type pmos w 5 l 2 count 1 id 1e-6 gmid 12 lookup {}}}}
 set printed [join {
     {ma_1_ids = 1.000000e-06} {ma_1_vds = 3.000000e-01} {ma_1_vsb = 1.000000e-01}
     {ma_2_ids = 1.000000e-06} {mb_1_ids = 2.000000e-06} {mb_1_vds = 6.000000e-01}

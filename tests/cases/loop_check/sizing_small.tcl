@@ -10,15 +10,15 @@ stages {
     output {current 1e-6}
 }
 devices {
-    MPB {stage bias role source type pmos w 1 l 1 nf 1 count 2
+    MPB {group pbias stage bias role source type pmos w 1 l 1 nf 1 count 2
          pins {d IBIAS g IBIAS s VDD b VDD} id 1e-6 gmid 10 lookup {}}
-    MNB {stage bias role sink type nmos w 1 l 1 nf 1 count 1
+    MNB {group nbias stage bias role sink type nmos w 1 l 1 nf 1 count 1
          pins {d IBIAS g INP s VSS b VSS} id 2e-6 gmid 10 lookup {}}
-    MNF {stage output role follower type nmos w 1 l 1 nf 1 count 1
+    MNF {group out_n stage output role follower type nmos w 1 l 1 nf 1 count 1
          pins {d VDD g INN s OUT b VSS} id 1e-6 gmid 10 lookup {}}
-    MNU {stage output role {source on VDD} type nmos w 1 l 1 nf 1 count 3
+    MNU {group out_n stage output role {source on VDD} type nmos w 1 l 1 nf 1 count 3
          pins {d OUT g INN s VDD b VSS} id 1e-6 gmid 10 lookup {}}
 }
 caps {
-    CL {stage output role load unit {w 2 l 2} count 1 pins {top OUT bottom VSS} c 1e-15}
+    CL {group caps stage output role load unit {w 2 l 2} count 1 pins {top OUT bottom VSS} c 1e-15}
 }

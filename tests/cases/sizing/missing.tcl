@@ -3,6 +3,6 @@ target paper
 corner tt
 temperature 27
 devices {
-    MPF  {stage output role {feedforward stage gmf} type pmos w 5.5 l 0.75 nf 1 count 4
+    MPF  {group out_p stage output role {feedforward stage gmf} type pmos w 5.5 l 0.75 nf 1 count 4
           pins {d OUT g V1 s VDD b VDD} id 4.934e-5 gmid 9.06509 lookup {}}
 }
