@@ -339,11 +339,22 @@ foreach {name message} {
     ibias_zero       {ibias: 0 is not above 0}
     not_dict         {not a Tcl dict}
     nokit            {no such sizing file}
+    group_missing    {device MA: no key 'group'}
+    group_upper      {device MA group: 'Pair' is not a lower-case group name}
+    group_empty      {device MA group: '' is not a lower-case group name}
+    group_nmos_pmos  {device MP group: pair holds MA (nmos), so it cannot hold 'pmos'}
+    group_pmos_nmos  {device MN group: out_p holds MP (pmos), so it cannot hold 'nmos'}
+    group_cap_device {cap CC group: pair holds MA (nmos), so it cannot hold 'cap_cmim'}
 } {
     test netlist-refuse-$name "$name.tcl is refused" -body {
         refusal $name
     } -result "$cases/$name.tcl: $message"
 }
+
+test netlist-group-caps-shared {two caps in one group are accepted and written} -body {
+    set sizing [checked $cases/group_caps_shared.tcl]
+    list [dict get $sizing caps CD group] [problems [netlist::write $sizing] $sizing]
+} -result {caps {}}
 
 # COMMAND
 
