@@ -32,24 +32,49 @@ class CheckError(Exception):
 # GROUPS
 
 class Group:
-    def __init__(self, name, kind, finger_width, length, expected):
+    def __init__(self, name, kind):
         self.name = name
         self.kind = kind
-        self.finger_width = finger_width
-        self.length = length
-        self.expected = expected
+        self.parts = []  # (finger width, length, expected gates)
 
     @property
     def tap(self):
         return TAP_FOR[self.kind]
 
+    @property
+    def single(self):
+        return len(self.parts) == 1
+
+    # The size of a one-size group
+    @property
+    def finger_width(self):
+        return self.parts[0][0]
+
+    @property
+    def length(self):
+        return self.parts[0][1]
+
+    @property
+    def expected(self):
+        return sum(part[2] for part in self.parts)
+
     def size_text(self):
-        return f"{self.finger_width:g} x {self.length:g} um"
+        return size_text(self.finger_width, self.length)
+
+
+def size_text(width, length):
+    return f"{width:g} x {length:g} um"
+
+
+def size_key(kind, width, length):
+    return (kind, round(width / GRID), round(length / GRID))
 
 
 # Lines from rings_groups.tcl: kind, finger width, length, gate count, name.
+# A group of several finger sizes comes as one line a size under one name.
 def read_groups(lines):
-    groups = []
+    groups = {}
+    sizes = set()
     for number, line in enumerate(lines, 1):
         line = line.rstrip("\n")
         fields = line.split(" ", 4)
@@ -61,10 +86,19 @@ def read_groups(lines):
                 raise ValueError
         except ValueError:
             raise CheckError(f"garbled group line {number} from the dict reader: '{line}'")
-        groups.append(Group(name, kind, width, length, expected))
+        group = groups.setdefault(name, Group(name, kind))
+        key = (name,) + size_key(kind, width, length)
+        if group.kind != kind:
+            raise CheckError(f"garbled group line {number} from the dict reader: '{line}' "
+                             f"gives group {name} a second kind")
+        if key in sizes:
+            raise CheckError(f"garbled group line {number} from the dict reader: '{line}' "
+                             f"repeats a size of group {name}")
+        sizes.add(key)
+        group.parts.append((width, length, expected))
     if not groups:
         raise CheckError("no groups from the dict reader")
-    return groups
+    return list(groups.values())
 
 
 # LAYOUT
@@ -148,21 +182,42 @@ class Scene:
     def um(self, point):
         return f"({point.x * self.dbu:g}, {point.y * self.dbu:g})"
 
-    def gates_of(self, group):
+    def gates_of(self, kind, finger_width, length):
         found = []
         tolerance = GRID + 1e-6
-        for polygon in self.gates[group.kind].each():
+        for polygon in self.gates[kind].each():
             if not polygon.is_box():
                 continue
             box = polygon.bbox()
             across = box.width() * self.dbu
             along = box.height() * self.dbu
-            for width, length in ((along, across), (across, along)):
-                if (abs(width - group.finger_width) <= tolerance
-                        and abs(length - group.length) <= tolerance):
+            for width, gate_length in ((along, across), (across, along)):
+                if abs(width - finger_width) <= tolerance and abs(gate_length - length) <= tolerance:
                     found.append(polygon)
                     break
         return found
+
+    def gates_of_group(self, group):
+        return [gate for width, length, _ in group.parts
+                for gate in self.gates_of(group.kind, width, length)]
+
+    # Gates of one size against the closed rings of a tap: the sound rings,
+    # the faulty ones that hold some of the gates, and the gates in no
+    # sound ring.
+    def survey(self, kind, finger_width, length):
+        gates = self.gates_of(kind, finger_width, length)
+        everything = gate_region(gates)
+        sound = []
+        faults = []
+        for ring in self.rings[TAP_FOR[kind]]:
+            inside = enclosed(everything, ring)
+            fault = self.fault(ring, inside) if not inside.is_empty() else None
+            if fault:
+                faults.append((ring, inside.count(), fault))
+            else:
+                sound.append(ring)
+        counts, loose = innermost(gates, sound)
+        return Survey(gates, everything, sound, faults, counts, loose)
 
     # A ring ties its bulk only through contacts that lie wholly on the tap
     # under Metal1, and each side of the ring (the tap beside the hole, corners
@@ -195,6 +250,20 @@ class Scene:
                 return ("ring not in the devices' NWell",
                         f"sits in an NWell of its own, apart from the NWell of {apart.count()} gates")
         return self.contact_fault(ring)
+
+
+class Survey:
+    def __init__(self, gates, everything, sound, faults, counts, loose):
+        self.gates = gates
+        self.everything = everything
+        self.sound = sound
+        self.faults = faults
+        self.counts = counts
+        self.loose = loose
+
+    @property
+    def ringed(self):
+        return len(self.gates) - len(self.loose)
 
 
 def gate_region(polygons):
@@ -243,7 +312,8 @@ def fit(groups, room):
 def judge(pool, groups, scene):
     first = pool[0]
     tap = first.tap
-    gates = scene.gates_of(first)
+    survey = scene.survey(first.kind, first.finger_width, first.length)
+    gates = survey.gates
     found = len(gates)
     expected = sum(group.expected for group in pool)
     single = len(pool) == 1
@@ -266,17 +336,8 @@ def judge(pool, groups, scene):
         return everyone(f"too few gates: {what}, {expected} expected")
 
     # Sound rings
-    sound = []
-    faults = []
-    everything = gate_region(gates)
-    for ring in scene.rings[tap]:
-        inside = enclosed(everything, ring)
-        fault = scene.fault(ring, inside) if not inside.is_empty() else None
-        if fault:
-            faults.append((ring, inside.count(), fault))
-        else:
-            sound.append(ring)
-    counts, loose = innermost(gates, sound)
+    sound, faults, everything = survey.sound, survey.faults, survey.everything
+    counts, loose = survey.counts, survey.loose
     order = sorted(pool, key=lambda group: -group.expected)
     places = fit(order, list(counts))
     if places is not None:
@@ -333,7 +394,7 @@ def judge(pool, groups, scene):
     for ring in sound:
         for group in groups:
             if group.kind == first.kind and group is not first and group.name not in holders:
-                if not enclosed(gate_region(scene.gates_of(group)), ring).is_empty():
+                if not enclosed(gate_region(scene.gates_of_group(group)), ring).is_empty():
                     holders.append(group.name)
     if holders:
         return everyone(f"ring missing: none of {what} lie in a closed {tap} ring "
@@ -344,6 +405,86 @@ def judge(pool, groups, scene):
     return everyone(f"ring missing: no {tap} around {what}")
 
 
+def gates_needed(group, key):
+    return sum(expected for width, length, expected in group.parts
+               if size_key(group.kind, width, length) == key)
+
+
+# A group of several finger sizes is judged whole, after the one-size groups:
+# it passes when every one of its gates, of every size, lies in a closed,
+# sound ring of its kind. The gates of a size are counted against everything
+# that the listed groups of that size need, and gates taken by a one-size
+# group that passed are not counted twice.
+def judge_whole(group, groups, results, scene):
+    tap = group.tap
+    total = group.expected
+    shortfalls = []
+    sharing = []
+    surveys = []
+    for width, length, expected in group.parts:
+        key = size_key(group.kind, width, length)
+        survey = scene.survey(group.kind, width, length)
+        others = [other for other in groups if other is not group and gates_needed(other, key)]
+        listed = expected + sum(gates_needed(other, key) for other in others)
+        found = len(survey.gates)
+        size = size_text(width, length)
+        if found < listed:
+            if others:
+                return (False, f"too few gates: the {found} {group.kind} gates of {size} shared by "
+                               f"groups {', '.join([group.name] + [other.name for other in others])}, "
+                               f"{listed} expected")
+            return (False, f"too few gates: {found} {group.kind} gates of {size} found, {listed} expected")
+
+        taken = sum(other.expected for other in others if other.single and results[other.name][0])
+        needed = listed - sum(other.expected for other in others if other.single)
+        short = min(expected, max(0, needed - (survey.ringed - taken)))
+        if short:
+            shortfalls.append((short, size))
+            surveys.append(survey)
+            sharing.extend(other.name for other in others if other.name not in sharing)
+    if not shortfalls:
+        return (True, f"closed {tap} rings around its {total} gates of {len(group.parts)} sizes")
+
+    short = sum(count for count, _ in shortfalls)
+    what = f"its {total} gates" if short == total else f"{short} of its {total} gates"
+    sizes = ", ".join(f"{count} of {size}" for count, size in shortfalls)
+    if sharing:
+        sizes += f", sizes shared with group{'s' if len(sharing) > 1 else ''} {', '.join(sharing)}"
+    stray = gate_region([gate for survey in surveys for gate in survey.loose])
+
+    # Faulty rings around loose gates
+    holding = {}
+    for survey in surveys:
+        loose = gate_region(survey.loose)
+        for ring, _, fault in survey.faults:
+            count = enclosed(loose, ring).count()
+            if count:
+                entry = holding.setdefault(id(ring), [0, -ring.area, fault])
+                entry[0] += count
+    if holding:
+        count, _, (reason, detail) = max(holding.values(), key=lambda entry: entry[:2])
+        return (False, f"{reason}: the {tap} ring around {count} of its gates {detail} ({sizes})")
+
+    # Closed rings of the other kind
+    other = "ntap" if tap == "ptap" else "ptap"
+    for ring in scene.rings[other]:
+        if enclosed(stray, ring).count() >= short:
+            return (False, f"wrong ring kind: {other} ring around {what}, "
+                           f"{group.kind} needs {tap} ({sizes})")
+
+    # Open rings
+    bridged, fill = scene.bridged[tap]
+    loose = [gate for survey in surveys for gate in survey.loose]
+    bridged_counts, _ = innermost(loose, bridged)
+    if bridged_counts and max(bridged_counts) >= short:
+        best = max(range(len(bridged)), key=lambda index: bridged_counts[index])
+        gaps = fill & bridged[best].band
+        return (False, f"ring open: the {tap} around {what} closes only across a gap of at most "
+                       f"{BRIDGE:g} um at {scene.um(gaps.bbox().center())} ({sizes})")
+
+    return (False, f"ring missing: {what} lie in no closed {tap} ring ({sizes})")
+
+
 def check(gds_path, cell_name, lines):
     groups = read_groups(lines)
     layout, top = read_layout(gds_path, cell_name)
@@ -351,11 +492,15 @@ def check(gds_path, cell_name, lines):
 
     pools = {}
     for group in groups:
-        key = (group.kind, round(group.finger_width / GRID), round(group.length / GRID))
-        pools.setdefault(key, []).append(group)
+        if group.single:
+            key = size_key(group.kind, group.finger_width, group.length)
+            pools.setdefault(key, []).append(group)
     results = {}
     for pool in pools.values():
         results.update(judge(pool, groups, scene))
+    for group in groups:
+        if not group.single:
+            results[group.name] = judge_whole(group, groups, results, scene)
 
     failed = 0
     for group in groups:
@@ -370,7 +515,7 @@ def check(gds_path, cell_name, lines):
 
 def main(arguments):
     if len(arguments) not in (1, 2):
-        print("usage: checks/rings DICT GDS [CELL]", file=sys.stderr)
+        print("usage: checks/rings SIZING GDS [CELL [GROUP ...]]", file=sys.stderr)
         return 2
     try:
         return check(arguments[0], arguments[1] if len(arguments) == 2 else None, sys.stdin)

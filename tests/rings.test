@@ -7,9 +7,13 @@ set layouts [file join $root build tests rings]
 set check [file join $root checks rings]
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 file mkdir $layouts
+lappend auto_path [file join $root lib]
+package require notaffa::netlist
+source [file join $cases sizing.tcl]
 
+# Sizing dict of a case, built afresh from sizing/paper.tcl
 proc case {name} {
-    return [file join $::cases $name.dict]
+    ring_case_sizing $::root [file join $::cases $name.dict] [file join $::layouts $name.tcl]
 }
 
 proc layout {name} {
@@ -63,7 +67,7 @@ test rings-layouts {the generator writes every test layout} -body {
     }
     exec $python [file join $cases make_layouts.py] $layouts
     lsort [lmap name [glob -directory $layouts *.gds] {file rootname [file tail $name]}]
-} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring poly_across_tap poly_on_tap same_apart same_nested same_one same_one_open same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step}
+} -result {contact_flush contact_out merge_apart merge_over merge_touch metal_short mixed_open mixed_ring nested_faults nested_faults_reversed nested_inner_bare nested_outer_bare nmos_bare nmos_few nmos_gap nmos_gap_bridged nmos_gap_wide nmos_ntap nmos_ring nmos_split not_gds pmos_ring poly_across_tap poly_on_tap same_apart same_nested same_one same_one_open same_one_upper same_together same_uneven seal_bare seal_ringed seal_unmarked shared_sizes shared_sizes_bare tap_bare tap_no_left tap_no_metal tap_no_top twin_small_ringed two_alpha two_beta two_both two_flanked two_tops well_apart well_joined well_step whole_faults whole_faults_reversed}
 
 test rings-kit-layout {Magic draws kit devices whose own guard rings the check finds} -body {
     set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
@@ -293,29 +297,37 @@ test rings-gds-two-tops {a GDS with two top cells fails and names them} -body {
     run_rings [case nmos] [layout two_tops]
 } -match regexp -result {^exit 2\n\nrings: .*two_tops\.gds: 2 top cells \(first second\), name the one}
 
-test rings-dict-missing {a missing dict fails} -body {
-    run_rings [case absent] [layout nmos_ring]
-} -match regexp -result {^exit 2\n.*absent\.dict: cannot read dict}
+test rings-dict-missing {a missing sizing dict fails} -body {
+    run_rings [file join $layouts absent.tcl] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: .*absent\.tcl: no such sizing file$}
 
-test rings-dict-unbalanced {a dict with unbalanced braces fails} -body {
+test rings-dict-unbalanced {a sizing dict with unbalanced braces fails} -body {
     run_rings [case unbalanced] [layout nmos_ring]
-} -match regexp -result {^exit 2\n\nrings: .*unbalanced\.dict: not a Tcl dict: unmatched open brace .*line 7 .*'units \{M1 4 M2 4'$}
+} -match regexp -result {^exit 2\n\nrings: .*unbalanced\.tcl: not a Tcl dict$}
 
 test rings-dict-nonnumeric {a non-numeric width fails} -body {
     run_rings [case nonnumeric] [layout nmos_ring]
-} -match regexp -result {^exit 2\n.*nonnumeric\.dict: group pair: w is not a number}
+} -match regexp -result {^exit 2\n\nrings: .*nonnumeric\.tcl: device M1A w: '5\.0u' is not a number$}
 
-test rings-dict-unknown-kind {an unknown device kind fails} -body {
+test rings-dict-unknown-kind {an unknown device type fails} -body {
     run_rings [case unknown_kind] [layout nmos_ring]
-} -match regexp -result {^exit 2\n.*unknown_kind\.dict: group pair: kind must be nmos or pmos}
+} -match regexp -result {^exit 2\n\nrings: .*unknown_kind\.tcl: device M1A: type 'npn' is neither nmos nor pmos$}
 
-test rings-dict-zero-count {a unit count of zero fails} -body {
+test rings-dict-zero-count {a device count of zero fails} -body {
     run_rings [case zero_count] [layout nmos_ring]
-} -match regexp -result {^exit 2\n.*zero_count\.dict: group pair: units M2 must be positive}
+} -match regexp -result {^exit 2\n\nrings: .*zero_count\.tcl: device M1B count: '0' is not a whole number from 1 to 9999$}
 
-test rings-dict-missing-key {a group without a gate length fails} -body {
+test rings-dict-missing-key {a device without a gate length fails} -body {
     run_rings [case missing_key] [layout nmos_ring]
-} -match regexp -result {^exit 2\n.*missing_key\.dict: group pair: key 'l' missing}
+} -match regexp -result {^exit 2\n\nrings: .*missing_key\.tcl: device M1A: no key 'l'$}
+
+test rings-dict-no-group {a device without a group fails} -body {
+    run_rings [case no_group] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: .*no_group\.tcl: device M1A: no key 'group'$}
+
+test rings-dict-duplicate {a device that gives w twice fails} -body {
+    run_rings [case duplicate] [layout nmos_ring]
+} -match regexp -result {^exit 2\n\nrings: .*duplicate\.tcl: device M1A: 'w' given twice$}
 
 test rings-cell-absent {a named cell that is not in the GDS fails} -body {
     run_rings [case nmos] [layout two_tops] absent
@@ -323,21 +335,25 @@ test rings-cell-absent {a named cell that is not in the GDS fails} -body {
 
 test rings-usage-short {one argument is a usage error} -body {
     run_rings [case nmos]
-} -result "exit 2\n\nusage: checks/rings DICT GDS \[CELL\]"
-
-test rings-usage-long {four arguments are a usage error} -body {
-    run_rings [case nmos] [layout two_tops] first second
-} -result "exit 2\n\nusage: checks/rings DICT GDS \[CELL\]"
-
-test rings-dict-duplicate {a group that gives w twice fails} -body {
-    run_rings [case duplicate] [layout nmos_ring]
-} -match regexp -result {^exit 2\n\nrings: .*duplicate\.dict: group pair: key 'w' appears twice$}
+} -result "exit 2\n\nusage: checks/rings SIZING GDS \[CELL \[GROUP ...\]\]"
 
 test rings-groups-garbled {a garbled group line from the dict reader fails} -body {
     set status [catch {exec $python [file join $root checks rings.py] [layout nmos_ring] \
         << "nmos five 1.0 12 pair\n"} output options]
     list $status [lindex [dict get $options -errorcode] 2] $output
 } -match regexp -result {^1 2 \{rings: garbled group line 1 from the dict reader: 'nmos five 1.0 12 pair'\}$}
+
+test rings-groups-repeated {a group line that repeats a size of its group fails} -body {
+    set status [catch {exec $python [file join $root checks rings.py] [layout nmos_ring] \
+        << "nmos 5 1 6 pair\nnmos 5 1.0 6 pair\n"} output options]
+    list $status [lindex [dict get $options -errorcode] 2] $output
+} -match regexp -result {^1 2 \{rings: garbled group line 2 from the dict reader: 'nmos 5 1.0 6 pair' repeats a size of group pair\}$}
+
+test rings-groups-kinds {a group line that changes the kind of its group fails} -body {
+    set status [catch {exec $python [file join $root checks rings.py] [layout nmos_ring] \
+        << "nmos 5 1 6 pair\npmos 2 0.5 6 pair\n"} output options]
+    list $status [lindex [dict get $options -errorcode] 2] $output
+} -match regexp -result {^1 2 \{rings: garbled group line 2 from the dict reader: 'pmos 2 0.5 6 pair' gives group pair a second kind\}$}
 
 test rings-no-klayout {a python without the klayout module fails in one line} -body {
     set bare [script python_bare "#!/bin/bash\nexec [auto_execok $python] -S \"\$@\"\n"]
@@ -354,10 +370,74 @@ test rings-no-tclsh {a PATH without tclsh fails} -body {
     run_with PATH $empty [case nmos] [layout nmos_ring]
 } -result "exit 2\n\nrings: tclsh not found on PATH"
 
+# GROUPS NAMED
+
+test rings-named-ringed {only the named group is judged, and it is ringed} -body {
+    run_rings [case two] [layout two_alpha] two_alpha alpha
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\n$}
+
+test rings-named-bare {only the named group is judged, and it is not ringed} -body {
+    run_rings [case two] [layout two_alpha] two_alpha beta
+} -match regexp -result {^exit 1\n\nrings: beta: ring missing: no ptap around its 6 gates$}
+
+test rings-named-both {two named groups are judged in the order of the dict} -body {
+    run_rings [case two] [layout two_both] two_both beta alpha
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\nbeta: closed ptap ring around 6 gates\n$}
+
+test rings-named-unknown {a named group that the dict does not hold fails} -body {
+    run_rings [case two] [layout two_both] two_both alpha gamma
+} -match regexp -result {^exit 2\n\nrings: .*two\.tcl: no group 'gamma' \(MOS groups: alpha, beta\)$}
+
+test rings-named-caps {a named group of capacitors fails} -body {
+    run_rings [case two] [layout two_both] two_both caps
+} -match regexp -result {^exit 2\n\nrings: .*two\.tcl: group caps holds capacitors, which have no guard ring$}
+
+# GROUPS OF TWO SIZES
+
+test rings-mixed-one-ring {a group of two sizes in one ring passes} -body {
+    run_rings [case mixed] [layout mixed_ring]
+} -match regexp -result {^exit 0\nmixed: closed ptap rings around its 12 gates of 2 sizes\n$}
+
+test rings-mixed-two-rings {a group of two sizes with each size in its own ring passes} -body {
+    run_rings [case mixed] [layout two_both]
+} -match regexp -result {^exit 0\nmixed: closed ptap rings around its 12 gates of 2 sizes\n$}
+
+test rings-mixed-small-bare {a group of two sizes whose small gates are not ringed fails whole} -body {
+    run_rings [case mixed] [layout two_alpha]
+} -match regexp -result {^exit 1\n\nrings: mixed: ring missing: 6 of its 12 gates lie in no closed ptap ring \(6 of 3 x 0\.5 um\)$}
+
+test rings-mixed-large-bare {the same with the large gates not ringed} -body {
+    run_rings [case mixed] [layout two_beta]
+} -match regexp -result {^exit 1\n\nrings: mixed: ring missing: 6 of its 12 gates lie in no closed ptap ring \(6 of 5 x 1 um\)$}
+
+test rings-mixed-open {a group of two sizes in a ring with a gap of one grid step is open} -body {
+    run_rings [case mixed] [layout mixed_open]
+} -match regexp -result {^exit 1\n\nrings: mixed: ring open: the ptap around its 12 gates closes only across a gap of at most 1 um at \(6\.002, -1\.48\) \(6 of 5 x 1 um, 6 of 3 x 0\.5 um\)$}
+
+test rings-mixed-too-few {one gate of a size more than the layout holds fails} -body {
+    run_rings [case mixed_over] [layout mixed_ring]
+} -match regexp -result {^exit 1\n\nrings: mixed: too few gates: 6 nmos gates of 3 x 0\.5 um found, 7 expected$}
+
+test rings-mixed-shared {a group of two sizes beside a ringed one-size group of its large size passes} -body {
+    run_rings [case shared] [layout shared_sizes]
+} -match regexp -result {^exit 0\nalpha: closed ptap ring around 6 gates\nmixed: closed ptap rings around its 12 gates of 2 sizes\n$}
+
+test rings-mixed-shared-bare {gates that the one-size group takes do not ring the group of two sizes} -body {
+    run_rings [case shared] [layout shared_sizes_bare]
+} -match regexp -result {^exit 1\nalpha: closed ptap ring around 6 gates\nrings: mixed: ring missing: its 12 gates lie in no closed ptap ring \(6 of 5 x 1 um, 6 of 3 x 0\.5 um, sizes shared with group alpha\)$}
+
+test rings-mixed-faults {of two faulty rings the one around more of the group's gates is reported} -body {
+    run_rings [case uneven_mixed] [layout whole_faults]
+} -match regexp -result {^exit 1\n\nrings: uneven: ring not contacted: the ptap ring around 6 of its gates has no Cont under Metal1 \(6 of 5 x 1 um, 4 of 3 x 0\.5 um\)$}
+
+test rings-mixed-faults-reversed {the same with the faults swapped} -body {
+    run_rings [case uneven_mixed] [layout whole_faults_reversed]
+} -match regexp -result {^exit 1\n\nrings: uneven: ring not contacted on its left side: the ptap ring around 6 of its gates has no Cont under Metal1 there \(6 of 5 x 1 um, 4 of 3 x 0\.5 um\)$}
+
 # PAIR LAYOUT
 
 test rings-affc-pair {the drawn pair sits in a closed ptap ring} -body {
-    run_rings [file join $root cells affc_pair.dict] [file join $root build gds affc_pair.gds]
-} -match regexp -result {^exit 0\npair: closed ptap ring around 12 gates\n$}
+    run_rings [file join $root sizing paper.tcl] [file join $root build gds affc_pair.gds] affc_pair pair
+} -match regexp -result {^exit 0\npair: closed ptap ring around 80 gates\n$}
 
 cleanupTests

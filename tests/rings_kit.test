@@ -5,6 +5,9 @@ set kit_root [file dirname [file dirname [file normalize [info script]]]]
 set kit_cases [file join $kit_root tests cases rings_kit]
 set kit_layouts [file join $kit_root build tests rings_kit]
 file mkdir $kit_layouts
+lappend auto_path [file join $kit_root lib]
+package require notaffa::netlist
+source [file join $kit_root tests cases rings sizing.tcl]
 
 proc kit_truth {} {
     set rows {}
@@ -68,7 +71,9 @@ foreach row [kit_truth] {
         set expected "^exit \[1-9\]\n(.*\n)?rings: $name: "
     }
     test rings_kit-$name "$verdict: $holds" -body {
-        kit_rings [file join $kit_cases $dict] [file join $kit_layouts $name.gds]
+        set sizing [ring_case_sizing $kit_root [file join $kit_cases $dict] \
+            [file join $kit_layouts [file rootname $dict].tcl]]
+        kit_rings $sizing [file join $kit_layouts $name.gds]
     } -match regexp -result $expected
 }
 

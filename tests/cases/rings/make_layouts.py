@@ -250,6 +250,34 @@ def twin_small_ringed(directory):
     write(layout, directory, "twin_small_ringed")
 
 
+# Rows of 5 x 1 um and 3 x 0.5 um gates, one group of two sizes
+def mixed_sizes(directory, name, **options):
+    layout, top = new_layout(name)
+    lower = place_group(top, ALPHA, 0, 0, 6, 1)
+    upper = place_group(top, BETA, 0, 10, 6, 1)
+    ring(top, "ptap", (lower[0], lower[1], max(lower[2], upper[2]), upper[3]), **options)
+    write(layout, directory, name)
+
+
+# A ringed group of 5 x 1 um beside a group of both sizes, ringed or not
+def shared_sizes(directory, name, with_ring):
+    layout, top = new_layout(name)
+    ring(top, "ptap", place_group(top, ALPHA, 0, 0, 6, 1))
+    lower = place_group(top, ALPHA, 0, 20, 6, 1)
+    upper = place_group(top, BETA, 0, 30, 6, 1)
+    if with_ring:
+        ring(top, "ptap", (lower[0], lower[1], max(lower[2], upper[2]), upper[3]))
+    write(layout, directory, name)
+
+
+# Six gates of 5 x 1 um and four of 3 x 0.5 um, each size in a faulty ring
+def whole_faults(directory, name, alpha_ring, beta_ring):
+    layout, top = new_layout(name)
+    ring(top, "ptap", place_group(top, ALPHA, 0, 0, 6, 1), **alpha_ring)
+    ring(top, "ptap", place_group(top, BETA, 0, 20, 4, 1), **beta_ring)
+    write(layout, directory, name)
+
+
 def two_tops(directory):
     layout, top = new_layout("first")
     box = place_group(top, NMOS_PAIR, 0, 0, 6, 2)
@@ -284,6 +312,12 @@ def main(directory):
     twin_small_ringed(directory)
     two_tops(directory)
 
+    # Groups of two sizes
+    mixed_sizes(directory, "mixed_ring")
+    mixed_sizes(directory, "mixed_open", gap=GRID)
+    shared_sizes(directory, "shared_sizes", with_ring=True)
+    shared_sizes(directory, "shared_sizes_bare", with_ring=False)
+
     # Contacts
     nmos_pair(directory, "tap_bare", sides=(), metal=False)
     nmos_pair(directory, "tap_no_metal", metal=False)
@@ -298,6 +332,8 @@ def main(directory):
     nmos_nested(directory, "nested_outer_bare", {}, bare)
     nmos_nested(directory, "nested_faults", bare, left_bare)
     nmos_nested(directory, "nested_faults_reversed", left_bare, bare)
+    whole_faults(directory, "whole_faults", bare, left_bare)
+    whole_faults(directory, "whole_faults_reversed", left_bare, bare)
 
     # Tap Activ against device Activ
     nmos_pair(directory, "merge_over", left_space=-0.1)
