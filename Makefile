@@ -55,13 +55,14 @@ build/gmid/%.csv: lib/gmid.tcl lib/results.tcl
 clean:
 	rm -rf build
 
-# cells whose dicts hold device groups
-RING_CELLS = affc_pair
+# cell:group,group for every drawn cell, with the groups ringed in it
+RINGS = affc_pair:pair
 
-rings: $(RING_CELLS:%=build/gds/%.gds)
-	@for cell in $(RING_CELLS); do \
+rings: $(foreach entry,$(RINGS),build/gds/$(firstword $(subst :, ,$(entry))).gds)
+	@for entry in $(RINGS); do \
+	    cell=$${entry%%:*}; groups=$$(echo $${entry#*:} | tr , ' '); \
 	    echo "rings: $$cell"; \
-	    PYTHON_EXE=$(PYTHON) checks/rings cells/$$cell.dict build/gds/$$cell.gds $$cell || exit 1; \
+	    PYTHON_EXE=$(PYTHON) checks/rings $(SIZING) build/gds/$$cell.gds $$cell $$groups || exit 1; \
 	done
 
 # signoff runs even after failed tests, so every run prints both results
