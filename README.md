@@ -218,22 +218,43 @@ beyond the locked corners, outside CI, for `doc/crossings.rst`.
 
 ## Ring check
 
-`make rings` runs the own guard-ring check on the pair:
+`make rings` runs the own guard-ring check on each cell and its groups
+listed in the Makefile's `RINGS` (now `affc_pair:pair`), against the
+target's sizing dict:
 
-    checks/rings DICT GDS [CELL]
+    checks/rings SIZING GDS [CELL [GROUP ...]]
 
-It reads the device groups of a cell's dict with tclsh and looks in the GDS
-for a ring around each group, with KLayout. A ring passes when it is a closed
-tap of the right kind (ptap around NMOS, ntap around PMOS), carries contacts
-under Metal1 on each of its four sides, shares no Activ with the devices and,
-for ntap, lies in the devices' NWell. Shapes under the kit's EdgeSeal layer
-never count as a ring. Devices whose size matches no listed group are not
-judged. The check exits 0 when every group is ringed, 1 with
-`rings: GROUP: reason` for each group that is not, and 2 on bad input: an
-unreadable dict or GDS, a GDS whose top cell is ambiguous when no CELL is
-named, or a missing tclsh or klayout module (point `PYTHON_EXE` at a python
-that imports `klayout.db`). It cannot tell a listed group from an unlisted
-group of the same kind and size.
+The sizing dict is read and checked by the netlist writer's own code, so a
+dict that `bin/notaffa netlist` refuses is refused here with the same
+message. Every MOS group of the dict (the `group` key of its devices) is
+expected to hold count x nf gates of each finger size of its devices. When
+GROUPs are named, only those are judged. Groups of capacitors have no ring
+and cannot be named.
+
+The GDS is searched with KLayout for a ring around each group. A ring
+passes when it is a closed tap of the right kind (ptap around NMOS, ntap
+around PMOS), carries contacts under Metal1 on each of its four sides,
+shares no Activ with the devices and, for ntap, lies in the devices' NWell.
+Shapes under the kit's EdgeSeal layer never count as a ring.
+
+- A group of one finger size passes when one sound ring holds all of its
+  gates. The ring may hold more gates of that size, because dummies are not
+  in the sizing dict.
+- A group of several finger sizes (mirror, nbias, out_p) is judged whole.
+  It passes when all of its gates, of every size, lie in sound rings of its
+  kind. When it fails, its message names the sizes that are not ringed.
+- Gates taken by a one-size group that passed are not counted again for a
+  group of several sizes.
+- Gates whose size matches no judged group are not judged.
+
+| exit | meaning |
+|---|---|
+| 0 | every judged group is ringed |
+| 1 | `rings: GROUP: reason` for each group that is not |
+| 2 | bad input: a sizing dict that is missing or refused, an unknown GROUP or a group of capacitors, an unreadable GDS, a GDS whose top cell is ambiguous when no CELL is named, or a missing tclsh or klayout module (point `PYTHON_EXE` at a python that imports `klayout.db`) |
+
+The check cannot tell the gates of one group from those of another group,
+or of unlisted devices, of the same kind and size.
 
 ## CI
 
