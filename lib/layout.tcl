@@ -9,7 +9,9 @@ namespace eval layout {
     variable grid 0.005
     variable cell ""
 
-    # Kit rules that the drawing derives its pitches from, in um
+    # Kit rules that the drawing derives its pitches from, in um. The MIM's
+    # spaces to Via4 (MIM.i) and to TopVia1 come from the kit's Magic rules,
+    # since the KLayout deck does not check them.
     variable rules {
         cont            0.16
         cont_space      0.18
@@ -34,7 +36,28 @@ namespace eval layout {
         metal_area      0.144
         wide_line       0.39
         wide_space      0.24
+        wider_line      10.0
+        wider_space     0.60
         poly_space      0.18
+
+        mim_width       1.14
+        mim_area        1.30
+        mim_space       0.60
+        mim_metal5      0.60
+        mim_topvia      0.36
+        mim_topmetal1   0.60
+        mim_via4        0.81
+        mim_topvia1     1.17
+        topvia1         0.42
+        topvia1_metal5  0.10
+        topvia1_top     0.42
+        topmetal1_width 1.64
+        topmetal1_space 1.64
+        topvia2         0.90
+        topvia2_space   1.06
+        topvia2_enclosure 0.50
+        topmetal2_width 2.00
+        topmetal2_space 2.00
     }
 }
 
@@ -67,6 +90,23 @@ proc layout::snap_up {value} {
     return [format %.3f [expr {ceil($value / $grid - 1e-6) * $grid}]]
 }
 
+proc layout::snap_down {value} {
+    variable grid
+    return [format %.3f [expr {floor($value / $grid + 1e-6) * $grid}]]
+}
+
+# Space that Metal2 to Metal5 need beside a line WIDTH wide, taken over a
+# long run
+proc layout::metal_space {width} {
+    if {$width > [rule wider_line]} {
+        return [rule wider_space]
+    }
+    if {$width > [rule wide_line]} {
+        return [rule wide_space]
+    }
+    return [rule metal_space]
+}
+
 proc layout::box_at {x1 y1 x2 y2} {
     magic::box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
 }
@@ -82,16 +122,36 @@ proc layout::rect {layer x1 y1 x2 y2} {
     magic::paint $layer
 }
 
-# A via of Magic's contact type LAYER (via1 to via4) over an area. Magic
-# cuts an area larger than one via into an array at the kit's pitch, so an
-# array is drawn as one rectangle. The metals above and below get the kit's
-# enclosure along x, which is where the straps run.
+# A via of Magic's contact type LAYER (via1 to via6, or mimcc on a MIM) over
+# an area. Magic cuts an area larger than one via into an array at the
+# kit's pitch, centred in the area, so an array is drawn as one rectangle.
+# The metals above and below get the kit's enclosure along x, which is
+# where the straps run.
 proc layout::via {layer x1 y1 x2 y2} {
-    set least [rule via_drawn]
+    set least [via_least $layer]
     if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
-        error "layout: $layer at ($x1, $y1) is smaller than [rule via_drawn] um"
+        error "layout: $layer at ($x1, $y1) is smaller than $least um"
     }
     rect $layer $x1 $y1 $x2 $y2
+}
+
+# Side of the smallest area that holds one cut of LAYER, which is the cut
+# with the enclosure that Magic draws around it
+proc layout::via_least {layer} {
+    switch -- $layer {
+        via5 {
+            return [expr {[rule topvia1] + 2 * [rule topvia1_metal5]}]
+        }
+        via6 {
+            return [expr {[rule topvia2] + 2 * [rule topvia2_enclosure]}]
+        }
+        mimcc {
+            return [expr {[rule topvia1] + 2 * [rule mim_topvia]}]
+        }
+        default {
+            return [rule via_drawn]
+        }
+    }
 }
 
 # One via centred on (x, y)
