@@ -24,6 +24,8 @@ build/gds/%.gds: layout/%.tcl cells/%.dict $(SIZING) lib/layout.tcl lib/netlist.
 	NOTAFFA_SIZING=$(SIZING) NOTAFFA_CELL=$* $(MAGIC) $< < /dev/null > build/mag/$*/magic.log 2>&1 || { cat build/mag/$*/magic.log; exit 1; }
 	@test -s $@ || { cat build/mag/$*/magic.log; echo "no GDS written: $@"; exit 1; }
 
+build/gds/affc_caparray.gds: lib/caparray.tcl
+
 # TARGET
 target: build/$(TARGET)/target.dict
 
