@@ -69,7 +69,7 @@ proc caparray::caps {sizing group} {
     set members [layout::members $sizing caps $group]
     set names [dict keys $members]
     if {[llength $names] != 2} {
-        fail "group $group: holds [llength $names] capacitors ([join $names {, }]), not two"
+        fail "group $group: needs two capacitors, not [llength $names] ([join $names {, }])"
     }
 
     set caps [dict create names $names]
