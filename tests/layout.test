@@ -129,69 +129,186 @@ test layout-pair-missing {a missing dict fails} -body {
 
 # CAP ARRAY
 
-test layout-caparray-committed {the committed dict is drawn} -body {
-    draw affc_caparray caparray_committed [file join $root cells affc_caparray.dict]
+lappend auto_path [file join $root lib]
+package require notaffa::netlist
+set paper [netlist::read_dict [file join $root sizing paper.tcl]]
+
+# Draws the cap array in a folder of its own from a sizing dict made of
+# sizing/paper.tcl with EDITS (key path, value) and the arrangement dict
+# ARRANGEMENT, and returns what draw returns. The sizing dict is written as
+# sizing.tcl in that folder unless an edit is "absent".
+proc draw_caparray {name edits {arrangement ""} {cell affc_caparray}} {
+    set folder [file join $::runs $name]
+    file delete -force $folder
+    file mkdir [file join $folder cells] [file join $folder build gds]
+    if {$arrangement eq ""} {
+        set arrangement [file join $::root cells affc_caparray.dict]
+    }
+    if {[file exists $arrangement]} {
+        file copy $arrangement [file join $folder cells affc_caparray.dict]
+    }
+    if {$edits ne "absent"} {
+        set sizing $::paper
+        foreach {path value} $edits {
+            if {$value eq ""} {
+                dict unset sizing {*}$path
+            } else {
+                dict set sizing {*}$path $value
+            }
+        }
+        set channel [open [file join $folder sizing.tcl] w]
+        puts $channel $sizing
+        close $channel
+    }
+    foreach stale [list $cell.gds $cell.gds.part] {
+        set channel [open [file join $folder build gds $stale] w]
+        puts -nonewline $channel stale
+        close $channel
+    }
+    set here [pwd]
+    cd $folder
+    set status 0
+    try {
+        if {[catch {exec env NOTAFFA_SIZING=sizing.tcl NOTAFFA_CELL=$cell \
+                magic -dnull -noconsole -rcfile $::magicrc \
+                [file join $::root layout affc_caparray.tcl] << "" 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return "exec failed: $output"
+            }
+            set status [lindex $code 2]
+        }
+    } finally {
+        cd $here
+    }
+    set left {}
+    foreach path [lsort [glob -nocomplain -directory [file join $folder build gds] *]] {
+        set channel [open $path]
+        set text [read $channel 5]
+        close $channel
+        lappend left [expr {$text eq "stale" ? "[file tail $path] (stale)" : [file tail $path]}]
+    }
+    set messages [lsearch -all -inline [split $output \n] "$cell:*"]
+    return [list $status $left [join $messages \n]]
+}
+
+# Both capacitors get the same unit
+proc unit {w l} {
+    return [list {caps CA unit} [list w $w l $l] {caps CM unit} [list w $w l $l]]
+}
+
+test layout-caparray-committed {the amplifier's sizing is drawn} -body {
+    draw_caparray caparray_committed {}
 } -result {0 affc_caparray.gds {}}
 
-test layout-caparray-smallest {a 5 um unit is accepted} -body {
-    draw affc_caparray caparray_smallest
+test layout-caparray-smallest {the kit's smallest unit, 1.14 um by 1.145 um, is drawn} -body {
+    draw_caparray caparray_smallest [unit 1.14 1.145]
 } -result {0 affc_caparray.gds {}}
 
-test layout-caparray-too-small {a unit just under 5 um fails} -body {
-    draw affc_caparray caparray_too_small
-} -result {1 {} {affc_caparray: unit w: 4.995 um is outside 5 um to 10 um}}
+test layout-caparray-side-small {a side just under 1.14 um fails} -body {
+    draw_caparray caparray_side_small [unit 1.135 2]
+} -result {1 {} {affc_caparray: sizing.tcl: cap CA unit w: 1.135 um is below 1.14 um}}
 
-test layout-caparray-too-large {a unit just over 10 um fails} -body {
-    draw affc_caparray caparray_too_large
-} -result {1 {} {affc_caparray: unit w: 10.005 um is outside 5 um to 10 um}}
+test layout-caparray-area-small {a 1.14 um square, just under the kit's MIM area, fails} -body {
+    draw_caparray caparray_area_small [unit 1.14 1.14]
+} -result {1 {} {affc_caparray: cap CA unit: w 1.14 l 1.14 is 1.2996 um2, below the kit's 1.3 um2}}
 
-test layout-caparray-nonnumeric {a unit width that is no number fails} -body {
-    draw affc_caparray caparray_nonnumeric
-} -result {1 {} {affc_caparray: unit w: '1O.0' is not a number}}
-
-test layout-caparray-nonnumeric-pitch {a pitch that is no number fails} -body {
-    draw affc_caparray caparray_nonnumeric_pitch
-} -result {1 {} {affc_caparray: pitch: '12.O' is not a positive number}}
-
-test layout-caparray-missing-key {a routing table without its spine width fails} -body {
-    draw affc_caparray caparray_missing_key
-} -result {1 {} {affc_caparray: routing spine: missing from cells/affc_caparray.dict}}
-
-test layout-caparray-miscount {a Ca count that the rows do not hold fails} -body {
-    draw affc_caparray caparray_miscount
-} -result {1 {} {affc_caparray: ca: 3, but the rows hold 2 units a}}
-
-test layout-caparray-letter {a unit that is neither a nor m fails} -body {
-    draw affc_caparray caparray_letter
-} -result {1 {} {affc_caparray: rows: row 1 holds 'x', not a or m}}
-
-test layout-caparray-ragged {rows of unequal length fail} -body {
-    draw affc_caparray caparray_ragged
-} -result {1 {} {affc_caparray: rows: row 2 holds 3 units, not 4 like row 1}}
-
-test layout-caparray-staircase {Ca left of and above Cm along a stepped boundary is drawn} -body {
-    draw affc_caparray caparray_staircase
+test layout-caparray-largest {a 20 um unit is drawn} -body {
+    draw_caparray caparray_largest [unit 20 20]
 } -result {0 affc_caparray.gds {}}
 
-test layout-caparray-checkerboard {interleaved Ca and Cm fail} -body {
-    draw affc_caparray caparray_checkerboard
-} -result {1 {} {affc_caparray: rows: row 1 from the top has an a right of an m}}
+test layout-caparray-too-large {a side just over 20 um fails} -body {
+    draw_caparray caparray_too_large [unit 10 20.005]
+} -result {1 {} {affc_caparray: cap CA unit l: 20.005 um is above 20 um}}
 
-test layout-caparray-row-swapped {one Ca unit swapped right across the boundary in a row fails} -body {
-    draw affc_caparray caparray_row_swapped
-} -result {1 {} {affc_caparray: rows: row 1 from the top has an a right of an m}}
+test layout-caparray-off-grid {a side off the 5 nm grid fails} -body {
+    draw_caparray caparray_off_grid [unit 10.002 10]
+} -result {1 {} {affc_caparray: cap CA unit w: 10.002 um is off the 0.005 um grid}}
 
-test layout-caparray-column-swapped {one Ca unit swapped down across the boundary in a column fails} -body {
-    draw affc_caparray caparray_column_swapped
-} -result {1 {} {affc_caparray: rows: column 2 from the left has an a below an m}}
+test layout-caparray-non-square {a unit of 7.5 um by 5 um is drawn} -body {
+    draw_caparray caparray_non_square [unit 7.5 5]
+} -result {0 affc_caparray.gds {}}
 
-test layout-caparray-unbalanced {a dict with unbalanced braces fails} -body {
-    draw affc_caparray caparray_unbalanced
+test layout-caparray-counts {10 units of Ca and 60 of Cm are drawn} -body {
+    draw_caparray caparray_counts {{caps CA count} 10 {caps CM count} 60}
+} -result {0 affc_caparray.gds {}}
+
+test layout-caparray-count-small {9 units fail} -body {
+    draw_caparray caparray_count_small {{caps CA count} 9}
+} -result {1 {} {affc_caparray: cap CA count: 9 is below 10}}
+
+test layout-caparray-count-large {61 units fail} -body {
+    draw_caparray caparray_count_large {{caps CM count} 61}
+} -result {1 {} {affc_caparray: cap CM count: 61 is above 60}}
+
+test layout-caparray-unequal-second {a second capacitor with a longer unit fails} -body {
+    draw_caparray caparray_unequal_second {{caps CM unit} {w 10 l 12}}
+} -result {1 {} {affc_caparray: cap CM unit: w 10 l 12 differs from the unit of CA (w 10 l 10)}}
+
+test layout-caparray-unequal-first {a first capacitor with a longer unit fails} -body {
+    draw_caparray caparray_unequal_first {{caps CA unit} {w 10 l 12}}
+} -result {1 {} {affc_caparray: cap CM unit: w 10 l 10 differs from the unit of CA (w 10 l 12)}}
+
+test layout-caparray-one-cap {a group of one capacitor fails} -body {
+    draw_caparray caparray_one_cap {{caps CM group} miller}
+} -result {1 {} {affc_caparray: group caps: needs two capacitors, not 1 (CA)}}
+
+test layout-caparray-three-caps {a group of three capacitors fails} -body {
+    draw_caparray caparray_three_caps {{caps CC} {group caps stage compensation role {third}
+        unit {w 10 l 10} count 10 pins {top V1 bottom OUT} c 1.516e-12}}
+} -result {1 {} {affc_caparray: group caps: needs two capacitors, not 3 (CA, CM, CC)}}
+
+test layout-caparray-shared-top {two capacitors on one top net fail} -body {
+    draw_caparray caparray_shared_top {{caps CM pins} {top X1 bottom OUT}}
+} -result {1 {} {affc_caparray: cap CM pins top: X1 is also the top of CA}}
+
+test layout-caparray-ground {a plate on the dummies' net fails} -body {
+    draw_caparray caparray_ground {{caps CM pins} {top V2 bottom VSS}}
+} -result {1 {} {affc_caparray: cap CM pins bottom: VSS is the net of the dummy units}}
+
+test layout-caparray-two-bottoms {bottoms on two nets are drawn with a port each} -body {
+    draw_caparray caparray_two_bottoms {{caps CM pins} {top V2 bottom X2}}
+} -result {0 affc_caparray.gds {}}
+
+test layout-caparray-other-cell {another cell name is drawn from the same arrangement} -body {
+    draw_caparray caparray_other_cell [unit 1.14 1.145] {} affc_caparray_smallest
+} -result {0 affc_caparray_smallest.gds {}}
+
+test layout-caparray-rings-two {two rings of dummies are drawn} -body {
+    draw_caparray caparray_rings_two {} [file join $cases caparray_rings_two.dict]
+} -result {0 affc_caparray.gds {}}
+
+test layout-caparray-rings-three {three rings of dummies fail} -body {
+    draw_caparray caparray_rings_three {} [file join $cases caparray_rings_three.dict]
+} -result {1 {} {affc_caparray: dummy_rings: '3' is not a whole number from 1 to 2}}
+
+test layout-caparray-rings-zero {no ring of dummies fails} -body {
+    draw_caparray caparray_rings_zero {} [file join $cases caparray_rings_zero.dict]
+} -result {1 {} {affc_caparray: dummy_rings: '0' is not a whole number from 1 to 2}}
+
+test layout-caparray-missing-key {an arrangement without dummy_rings fails} -body {
+    draw_caparray caparray_missing_key {} [file join $cases caparray_missing_key.dict]
+} -result {1 {} {affc_caparray: dummy_rings: missing from cells/affc_caparray.dict}}
+
+test layout-caparray-unknown-key {an arrangement with a typed pitch fails} -body {
+    draw_caparray caparray_unknown_key {} [file join $cases caparray_unknown_key.dict]
+} -result {1 {} {affc_caparray: pitch: unknown key in cells/affc_caparray.dict}}
+
+test layout-caparray-other-group {an arrangement naming a group without capacitors fails} -body {
+    draw_caparray caparray_other_group {} [file join $cases caparray_other_group.dict]
+} -result {1 {} {affc_caparray: caps: no member of group compensation in the sizing dict}}
+
+test layout-caparray-unbalanced {an arrangement with unbalanced braces fails} -body {
+    draw_caparray caparray_unbalanced {} [file join $cases caparray_unbalanced.dict]
 } -result {1 {} {affc_caparray: cells/affc_caparray.dict is not a Tcl dict}}
 
-test layout-caparray-missing {a missing dict fails} -body {
-    draw affc_caparray caparray_absent
+test layout-caparray-missing {a missing arrangement fails} -body {
+    draw_caparray caparray_absent {} [file join $cases caparray_absent.dict]
 } -result {1 {} {affc_caparray: cannot read cells/affc_caparray.dict}}
+
+test layout-caparray-no-sizing {a missing sizing dict fails} -body {
+    draw_caparray caparray_no_sizing absent
+} -result {1 {} {affc_caparray: sizing.tcl: no such sizing file}}
 
 # MAKE
 
