@@ -2,10 +2,6 @@ package provide notaffa::caparray 1.0
 package require notaffa::netlist
 package require notaffa::layout
 
-# The compensation capacitor array: the checks of its sizing group, the
-# arrangement of its units and the pitches that the layout and the
-# schematic writer both take from here. Lengths are in um.
-
 namespace eval caparray {
     variable side_max 20.0          ;# largest unit side drawn
     variable count_min 10
@@ -33,9 +29,7 @@ proc caparray::arrangement {path} {
     variable arrangement_keys
     variable rings_max
     set arrangement [layout::arrangement $path]
-    if {[catch {netlist::pairs $path $arrangement} message]} {
-        fail $message
-    }
+    netlist::pairs $path $arrangement
     foreach key $arrangement_keys {
         if {![dict exists $arrangement $key]} {
             fail "$key: missing from $path"
