@@ -55,7 +55,7 @@ $(PAIR_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_pair_spice.
 $(CAPARRAY_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_caparray_spice.tcl build/sizes/%.tcl lib/netlist.tcl
 	tclsh $< build/sizes/$*.tcl $* $@
 
-build/gds/affc_caparray.gds: lib/caparray.tcl
+$(CAPARRAY_SIZES:%=build/gds/%.gds) $(CAPARRAY_SIZES:%=build/sizes/%.spice) build/gds/affc_caparray.gds: lib/caparray.tcl
 
 # TARGET
 target: build/$(TARGET)/target.dict

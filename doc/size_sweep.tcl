@@ -31,12 +31,12 @@ proc pair_points {} {
 
 proc caparray_points {} {
     set points {}
-    foreach unit {{2 2} {5 5} {10 10} {20 20} {2 20} {20 2} {5 10} {7.5 5}} {
+    foreach unit {{1.14 1.145} {2 2} {5 5} {10 10} {20 20} {1.14 20} {20 1.14} {5 10} {7.5 5}} {
         foreach counts {{10 10} {36 32} {60 60}} {
             lappend points [list {*}$unit {*}$counts]
         }
     }
-    lappend points {10 10 10 60} {10 10 60 10} {1.9 1.9 36 32} {20.5 20 36 32} {10 10 9 32} {10 10 36 61}
+    lappend points {10 10 10 60} {10 10 60 10} {1.14 1.14 36 32} {1.13 2 36 32} {20.5 20 36 32} {10 10 9 32} {10 10 36 61}
     return [lmap point $points {
         lassign $point width length ca cm
         set name [string map {. p} "caparray_w${width}_l${length}_a${ca}_m$cm"]
