@@ -21,10 +21,13 @@ namespace eval layout {
         activ_min_area  0.122
         tap_gate        0.30
         psd_activ       0.03
+        psd_nactiv      0.18
         nwell_ntap      0.24
         m1_cont         0.05
         m1_width        0.16
         m1_space        0.18
+        m1_wide         0.30
+        m1_wide_space   0.22
         m1_area         0.09
         via             0.19
         via_drawn       0.20
@@ -39,6 +42,7 @@ namespace eval layout {
         wider_line      10.0
         wider_space     0.60
         poly_space      0.18
+        poly_activ      0.07
 
         mim_width       1.14
         mim_area        1.30
