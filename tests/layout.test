@@ -57,7 +57,7 @@ proc copy_tree {name} {
     set folder [file join $::runs $name]
     file delete -force $folder
     file mkdir $folder
-    foreach item {Makefile layout cells} {
+    foreach item {Makefile layout cells lib sizing} {
         file copy [file join $::root $item] $folder
     }
     return $folder
@@ -78,54 +78,134 @@ proc run_make {folder environment args} {
 }
 
 # PAIR
+# The pair is drawn from a sizing dict in NOTAFFA_SIZING, so each case is
+# sizing/paper.tcl with its edits, written under build/tests.
+lappend auto_path [file join $root lib]
+package require notaffa::netlist
 
-test layout-pair-committed {the committed dict is drawn} -body {
-    draw affc_pair pair_committed [file join $root cells affc_pair.dict]
+proc pair_sizing {name edits} {
+    set body [netlist::read_dict [file join $::root sizing paper.tcl]]
+    foreach {path value} $edits {
+        dict set body {*}$path $value
+    }
+    set folder [file join $::runs sizing]
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    set channel [open $path w]
+    puts $channel $body
+    close $channel
+    return $path
+}
+
+proc both {key value} {
+    return [list [list devices M1A $key] $value [list devices M1B $key] $value]
+}
+
+# Draws the pair with the sizing dict at SIZING and the arrangement DICT,
+# as cell CELL; the run's messages name the sizing file from build/tests on.
+proc draw_pair {name sizing {dict ""} {cell ""}} {
+    if {$dict eq ""} {
+        set dict [file join $::root cells affc_pair.dict]
+    }
+    set saved [array get ::env NOTAFFA_*]
+    set ::env(NOTAFFA_SIZING) $sizing
+    if {$cell ne ""} {
+        set ::env(NOTAFFA_CELL) $cell
+    }
+    try {
+        set result [draw affc_pair $name $dict]
+    } finally {
+        array unset ::env NOTAFFA_*
+        array set ::env $saved
+    }
+    return [string map [list $::runs/ {}] $result]
+}
+
+test layout-pair-committed {the amplifier's pair is drawn from the committed dicts} -body {
+    draw_pair pair_committed [file join $root sizing paper.tcl]
 } -result {0 affc_pair.gds {}}
 
-test layout-pair-widest {a 10 um finger is drawn} -body {
-    draw affc_pair pair_widest
+test layout-pair-cell-name {a smallest pair is drawn under its own cell name} -body {
+    draw_pair pair_cell_name [pair_sizing smallest [concat [both w 1] [both l 0.13] [both count 4]]] \
+        "" affc_pair_smallest
+} -result {0 {{affc_pair.gds (stale)} {affc_pair.gds.part (stale)} affc_pair_smallest.gds} {}}
+
+test layout-pair-narrowest {1 um units are drawn} -body {
+    draw_pair pair_narrowest [pair_sizing narrowest [both w 1]]
 } -result {0 affc_pair.gds {}}
+
+test layout-pair-widest {10 um units are drawn} -body {
+    draw_pair pair_widest [pair_sizing widest [both w 10]]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-shortest {0.13 um gates are drawn} -body {
+    draw_pair pair_shortest [pair_sizing shortest [both l 0.13]]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-longest {8 um gates are drawn} -body {
+    draw_pair pair_longest [pair_sizing longest [both l 8]]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-fewest {four units a device are drawn} -body {
+    draw_pair pair_fewest [pair_sizing fewest [both count 4]]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-most {48 units a device are drawn} -body {
+    draw_pair pair_most [pair_sizing most [both count 48]]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-end-dummies {four dummies at each row end are drawn} -body {
+    draw_pair pair_end_dummies [pair_sizing end_dummies [both count 4]] \
+        [file join $cases pair_end_dummies_most.dict]
+} -result {0 affc_pair.gds {}}
+
+test layout-pair-unequal {a second device with fewer units fails} -body {
+    draw_pair pair_unequal [pair_sizing unequal {{devices M1B count} 36}]
+} -result {1 {} {affc_pair: device M1B count: 36, but M1A has 40}}
+
+test layout-pair-unequal-swapped {a first device with fewer units fails} -body {
+    draw_pair pair_unequal_swapped [pair_sizing unequal_swapped {{devices M1A count} 36}]
+} -result {1 {} {affc_pair: device M1B count: 40, but M1A has 36}}
+
+test layout-pair-two-fingers {nf 2 fails} -body {
+    draw_pair pair_two_fingers [pair_sizing two_fingers [both nf 2]]
+} -result {1 {} {affc_pair: device M1A nf: 2, but the pair draws every unit with one finger}}
 
 test layout-pair-too-wide {a finger just over 10 um fails} -body {
-    draw affc_pair pair_too_wide
-} -result {1 {} {affc_pair: groups pair w: finger width 10.005 um is over 10 um}}
+    draw_pair pair_too_wide [pair_sizing too_wide [both w 10.005]]
+} -result {1 {} {affc_pair: sizing/too_wide.tcl: device M1A w/nf: a finger of 10.005 um is wider than 10 um}}
 
-test layout-pair-two-fingers {nf 2 fails, since the routing is drawn for nf 1} -body {
-    draw affc_pair pair_two_fingers
-} -result {1 {} {affc_pair: groups pair nf: 2, but the routing is drawn for nf 1}}
+test layout-pair-odd {a count that does not split into rows of equal halves fails} -body {
+    draw_pair pair_odd [pair_sizing odd [both count 41]]
+} -result {1 {} {affc_pair: device M1A count: 41 units do not split into rows of equal halves}}
 
-test layout-pair-unequal {devices of unequal unit counts fail} -body {
-    draw affc_pair pair_unequal
-} -result {1 {} {affc_pair: groups pair units: M1 has 4 and M2 has 2, but they need equal counts}}
+test layout-pair-kind {a pmos pair fails} -body {
+    draw_pair pair_kind [pair_sizing kind [both type pmos]]
+} -result {1 {} {affc_pair: device M1A type: pmos, but the pair is drawn for nmos}}
 
-test layout-pair-rows-odd {three rows fail, since every row holds both halves of the centroid} -body {
-    draw affc_pair pair_rows_odd
-} -result {1 {} {affc_pair: layout pair rows: 4 units a device do not split into '3' rows of equal halves}}
+test layout-pair-no-group-member {a sizing dict without the pair group fails} -body {
+    draw_pair pair_no_group_member [pair_sizing no_group_member [both group input]]
+} -result {1 {} {affc_pair: devices: no member of group pair in the sizing dict}}
 
-test layout-pair-dummies-short {three dummies for two rows fail} -body {
-    draw affc_pair pair_dummies_short
-} -result {1 {} {affc_pair: groups pair dummies: 3, but 2 rows need two each (4)}}
+test layout-pair-no-group {an arrangement without its group fails} -body {
+    draw_pair pair_no_group [file join $root sizing paper.tcl] [file join $cases pair_no_group.dict]
+} -result {1 {} {affc_pair: group: missing from cells/affc_pair.dict}}
 
-test layout-pair-nonnumeric {a width that is no number fails} -body {
-    draw affc_pair pair_nonnumeric
-} -result {1 {} {affc_pair: groups pair w: '5.O' is not a positive number}}
-
-test layout-pair-missing-key {a group without its gate length fails} -body {
-    draw affc_pair pair_missing_key
-} -result {1 {} {affc_pair: groups pair l: missing from cells/affc_pair.dict}}
-
-test layout-pair-no-group {a dict without groups pair fails} -body {
-    draw affc_pair pair_no_group
-} -result {1 {} {affc_pair: groups pair: missing from cells/affc_pair.dict}}
-
-test layout-pair-unbalanced {a dict with unbalanced braces fails} -body {
-    draw affc_pair pair_unbalanced
+test layout-pair-unbalanced {an arrangement with unbalanced braces fails} -body {
+    draw_pair pair_unbalanced [file join $root sizing paper.tcl] [file join $cases pair_unbalanced.dict]
 } -result {1 {} {affc_pair: cells/affc_pair.dict is not a Tcl dict}}
 
-test layout-pair-missing {a missing dict fails} -body {
-    draw affc_pair pair_absent
+test layout-pair-missing {a missing arrangement fails} -body {
+    draw_pair pair_missing [file join $root sizing paper.tcl] [file join $cases pair_absent.dict]
 } -result {1 {} {affc_pair: cannot read cells/affc_pair.dict}}
+
+test layout-pair-no-sizing {a missing sizing dict fails} -body {
+    draw_pair pair_no_sizing [file join $runs sizing absent.tcl]
+} -result {1 {} {affc_pair: sizing/absent.tcl: no such sizing file}}
+
+test layout-pair-sizing-unset {no sizing dict named fails} -body {
+    draw_pair pair_sizing_unset ""
+} -result {1 {} {affc_pair: NOTAFFA_SIZING does not name a sizing dict}}
 
 # CAP ARRAY
 
@@ -321,7 +401,7 @@ test layout-make-broken {make on a broken dict fails and removes the GDS it had 
     close $channel
     file mtime $gds [expr {[clock seconds] - 3600}]
     set dict [file join $folder cells affc_pair.dict]
-    file copy -force [file join $cases pair_too_wide.dict] $dict
+    file copy -force [file join $cases pair_unbalanced.dict] $dict
     file mtime $dict [clock seconds]
     lrange [run_make $folder {} build/gds/affc_pair.gds] 0 1
 } -result {1 {}}
