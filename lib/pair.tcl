@@ -108,7 +108,7 @@ proc pair::devices {sizing group} {
     set members [layout::members $sizing devices $group]
     set names [dict keys $members]
     if {[llength $names] != 2} {
-        fail "group $group: [llength $names] devices ([join $names]), but the pair takes exactly two"
+        fail "group $group holds [join $names {, }], but the pair takes exactly two devices"
     }
     lassign $names first second
     foreach name $names {
