@@ -1,10 +1,8 @@
 package provide notaffa::pair 1.0
 package require notaffa::layout
 
-# Plan of the input pair cell: checks the pair's group in the sizing dict,
-# derives rows, pitches, tracks and ring from the kit's rules and the kit
-# generator's placement of sg13_lv_nmos, and names every unit. The layout
-# script and the schematic writer both draw from the plan.
+# The input pair's plan, which the layout script and the schematic writer
+# share so that both hold the same rows and units.
 
 namespace eval pair {
     variable kit_rules {}
