@@ -11,35 +11,145 @@ budget, not yet the output of sizing.
 affc_pair
 ---------
 
-The input pair is two NMOS devices M1 and M2 (sg13_lv_nmos, W/L = 5 um /
-1 um a unit, four units a device, W L = 20 um2 a device). The units stand in
-two rows, each with a dummy at both ends:
+The input pair is the sizing group named in ``cells/affc_pair.dict``
+(``group pair``), which must hold exactly two nmos devices of equal w, l, nf
+and count. In ``sizing/paper.tcl`` these are M1A (gate INP, drain X1) and
+M1B (gate INN, drain X2), each 40 units of 5 um / 2 um with nf 1, source
+TAIL and bulk VSS. Every unit is its own kit sg13_lv_nmos with one finger,
+and the same script draws any size that the sizing dict asks for within
+these limits, or stops with one line that names the device and key:
 
-- row 1: dummy, M1, M2, M2, M1, dummy
-- row 2: dummy, M2, M1, M1, M2, dummy
+- finger width 1 um to 10 um, L 0.13 um to 8 um, 4 to 48 units a device;
+- an even count, so that every row holds the same number of units of each
+  device, and nf 1.
 
-Both devices therefore share one centroid in x and in y. Every unit is its
-own kit device with nf 1. Drains and the common source run on Metal2 tracks
-over the units, the gates on two Metal2 tracks above each row, and five
-Metal3 straps join the two rows and carry the ports out over the ring. The
-drain of each unit faces the array's edge, so the two halves mirror each
-other. The dummies have gate, drain and source on VSS through Metal1 to the
-ring. One closed ptap ring (0.6 um of Activ and pSD under Metal1) surrounds
-the whole group and is the VSS port.
+The arrangement dict holds nothing else but ``end_dummies`` (1 to 4
+dummies at each row end, 1 by default). Rows, pitches and tracks are
+derived, and ``lib/pair.tcl`` holds that derivation for both the layout
+script and the schematic writer.
 
-=====  =========  ==================================
+Arrangement
+~~~~~~~~~~~
+
+The units stand in two or four rows, with the dummies at both ends of every
+row. We take four rows only when the count splits into four and the ringed
+group then stays within 36 um in its shorter direction (LU.b asks for every
+NMOS diffusion within 20 um of a tie, and the ring is the only tie), and
+only when four rows give the outline that is closer to square. Otherwise
+the pair takes two rows. The amplifier's pair takes four rows of 20 units.
+
+With N units of each device a row, a row reads A B A B ... for its first N
+places. For even N the second half mirrors the first, so the row is
+symmetric about its centre (A B A B B A B A for N = 4). For odd N the row
+simply alternates. Every second row exchanges the two devices. Both
+devices therefore have the same number of units in every row and one
+common centroid in x and y, and for odd N the pair of rows supplies the
+symmetry that a single row cannot. The drain of every unit faces the
+nearer row end.
+
+The gate contacts of row 0 face the top of the ring and those of row 1 face
+down, so rows 0 and 1 share one source/drain channel between them, and in
+four rows rows 1 and 2 share one gate channel. Each row has its own two
+drain tracks (Metal2) in the channel, the nearer of them over the ends of
+its source and drain strips, and the two rows share the TAIL track in the
+middle. Each row has its own two gate tracks. Drain and gate tracks never
+share a channel. The Metal1 strips of a unit run straight down (or up) to
+their track, and the gate strap runs from the pad to its track.
+
+Every second row exchanges its tracks as well: row 0 takes X1 on the track
+nearer its units and INP on the gate track nearer its units, row 1 takes X2
+and INN there. Five Metal3 straps (X1, INP, TAIL, INN, X2) stand at the
+centre of the rows, mirrored about the centre column, and run the full
+height of the cell, so that every strap crosses every track. For even N a
+half turn of the cell about its centre, with the nets of the two devices
+exchanged, maps every unit, track and strap onto its counterpart, which
+``tests/pair.test`` checks.
+
+The dummies have drain, source and gate on one Metal1 plate that runs into
+the ring. One closed ptap ring (0.6 um of Activ under Metal1 with contacts
+along every side) surrounds the group and is the VSS port.
+
+Pitches
+~~~~~~~
+
+The pitches follow from the size of the unit and from the kit's rules. The
+unit is placed as the kit's generator places it: its source and drain
+strips stand ``L/2 + gate_to_diffcont`` from the gate centre, its Activ ends
+``diff_surround`` and half a contact beyond them, and its gate contact
+stands ``gate_to_polycont`` beyond the Activ. These come from the
+generator's own rule set in the kit's ``ihp-sg13g2.tcl``, which
+``lib/pair.tcl`` reads. The layout script compares the first unit that the
+kit draws with the size that these rules give and stops when they differ.
+The other spacings are the kit's DRC rules, as ``layout::rule`` lists them.
+
+==================  ===========================================  =========
+quantity            derived from                                 at 5/2 um
+==================  ===========================================  =========
+column pitch        Activ width and space; Metal1 strips with    2.89 um
+                    the wide-line space beside a dummy's plate;
+                    gate pads; Via1 space
+track pitch         Metal2 width and space, Via1 space           0.42 um
+opposite rows       Via1 with both end caps and Metal1 space,    0.48 um
+                    where strips of two rows meet
+first s/d track     inside the Activ, one via and end cap        0.22 um
+                    beyond the strip end
+first gate track    one via and end cap beyond the pad edge      0.29 um
+Metal3 strap pitch  via with end caps, Metal3 space              0.51 um
+ring gap, x         Activ space, pSD to N+ Activ                 0.21 um
+ring gap, y         gate strap end and Metal1 wide-line space    1.08 um
+==================  ===========================================  =========
+
+A gate strap is lengthened where its pad alone would leave Metal1 under its
+least area, which is the case at L = 0.13 um.
+
+Ports
+~~~~~
+
+The ports are named by the nets of the sizing dict, in this order:
+
+=====  =========  ============================================
 port   layer      function
-=====  =========  ==================================
-INP    Metal3     gate of M1
-INN    Metal3     gate of M2
-D1     Metal3     drain of M1
-D2     Metal3     drain of M2
-TAIL   Metal3     common source
-VSS    Metal1     ptap ring, bulk and dummies
-=====  =========  ==================================
+=====  =========  ============================================
+INP    Metal3     gate of the first device (M1A), top edge
+INN    Metal3     gate of the second device (M1B), top edge
+X1     Metal3     drain of the first device, top edge
+X2     Metal3     drain of the second device, top edge
+TAIL   Metal3     common source, top edge
+VSS    Metal1     ptap ring and dummies, left edge
+=====  =========  ============================================
 
-The schematic ``cells/affc_pair.spice`` shows every unit and every dummy as
-an instance of its own.
+The schematic ``cells/affc_pair.spice`` is generated by
+``tclsh cells/affc_pair_spice.tcl sizing/paper.tcl`` with one instance a
+unit and one a dummy (every terminal on VSS), and ``tests/pair.test``
+checks that the committed file is what the script writes.
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/affc.toml --only drc,lvs,pex`` at commit 488c659
+passed drc, lvs (88 devices and 6 ports) and pex for the pair drawn from
+``sizing/paper.tcl``. The cell is 65.05 um by 28.04 um (1824 um2, pSD of
+the ring included), and its wiring is 413.7 fF. The couplings of the
+extracted netlist between the pair's nets are:
+
+=============  ========
+nets           fF
+=============  ========
+X1 to INN      2.377
+X2 to INP      2.377
+X1 to INP      16.96
+X2 to INN      16.96
+X1 to X2       51.52
+X1 to TAIL     50.34
+X2 to TAIL     50.34
+INP to INN     67.75
+=============  ========
+
+The drawing before this one gave 0.74 fF from X1 (then D1) to INN against
+1.31 fF from X2 (then D2) to INP. Note that X1 now carries about 127 fF of
+wiring in all, most of it to X2 and TAIL along the 57 um source/drain
+channels. At the plan's rate of about 0.4 deg of phase margin for 30 fF on
+X1, that is about 1.7 deg.
 
 affc_caparray
 -------------
