@@ -56,7 +56,7 @@ $(CAPARRAY_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_caparra
 	tclsh $< build/sizes/$*.tcl $* $@
 
 $(CAPARRAY_SIZES:%=build/gds/%.gds) $(CAPARRAY_SIZES:%=build/sizes/%.spice) build/gds/affc_caparray.gds: lib/caparray.tcl
-build/gds/affc_pair.gds: lib/pair.tcl
+build/gds/affc_pair.gds $(PAIR_SIZES:%=build/gds/%.gds) $(PAIR_SIZES:%=build/sizes/%.spice): lib/pair.tcl
 
 # TARGET
 target: build/$(TARGET)/target.dict
