@@ -126,7 +126,7 @@ checks that the committed file is what the script writes.
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/affc.toml --only drc,lvs,pex`` at commit 488c659
+``signoff run signoff/affc.toml --only drc,lvs,pex`` at commit b5aafc5
 passed drc, lvs (88 devices and 6 ports) and pex for the pair drawn from
 ``sizing/paper.tcl``. The cell is 65.05 um by 28.04 um (1824 um2, pSD of
 the ring included), and its wiring is 413.7 fF. The couplings of the
@@ -144,6 +144,18 @@ X1 to TAIL     50.34
 X2 to TAIL     50.34
 INP to INN     67.75
 =============  ========
+
+The same run checked the ends of the sizes in ``cells/sizes.dict``, drawn
+by the same script, and both passed drc, lvs and pex:
+
+==================  ====================  ====  ===============  ============
+cell                units a device        rows  box (um)         X1 to INN,
+                                                                 X2 to INP
+==================  ====================  ====  ===============  ============
+affc_pair_smallest  4 of 1 um / 0.13 um   2     7.59 x 6.78      0.097 fF
+affc_pair           40 of 5 um / 2 um     4     65.05 x 28.04    2.377 fF
+affc_pair_largest   48 of 10 um / 8 um    2     445.97 x 24.78   9.399 fF
+==================  ====================  ====  ===============  ============
 
 The drawing before this one gave 0.74 fF from X1 (then D1) to INN against
 1.31 fF from X2 (then D2) to INP. Note that X1 now carries about 127 fF of
