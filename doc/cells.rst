@@ -126,7 +126,7 @@ checks that the committed file is what the script writes.
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/affc.toml --only drc,lvs,pex`` at commit b5aafc5
+``signoff run signoff/affc.toml --only drc,lvs,pex`` at commit 1d42722
 passed drc, lvs (88 devices and 6 ports) and pex for the pair drawn from
 ``sizing/paper.tcl``. The cell is 65.05 um by 28.04 um (1824 um2, pSD of
 the ring included), and its wiring is 413.7 fF. The couplings of the
