@@ -89,20 +89,31 @@ build/gmid/%.csv: lib/gmid.tcl lib/results.tcl
 clean:
 	rm -rf build
 
+# OWN LAYOUT CHECKS
+# A size is checked against its own sizing dict, every other cell against
+# the target's.
+sizing_of = sizing=$(SIZING); case " $(SIZES) " in *" $$cell "*) sizing=build/sizes/$$cell.tcl;; esac
+
 # cell:group,group for every drawn cell, with the groups ringed in it
-RINGS = affc_pair:pair
+RINGS = affc_pair:pair affc_pair_smallest:pair affc_pair_largest:pair
 
 rings: $(foreach entry,$(RINGS),build/gds/$(firstword $(subst :, ,$(entry))).gds)
 	@for entry in $(RINGS); do \
-	    cell=$${entry%%:*}; groups=$$(echo $${entry#*:} | tr , ' '); \
+	    cell=$${entry%%:*}; groups=$$(echo $${entry#*:} | tr , ' '); $(sizing_of); \
 	    echo "rings: $$cell"; \
-	    PYTHON_EXE=$(PYTHON) checks/rings $(SIZING) build/gds/$$cell.gds $$cell $$groups || exit 1; \
+	    PYTHON_EXE=$(PYTHON) checks/rings $$sizing build/gds/$$cell.gds $$cell $$groups || exit 1; \
 	done
 
 .PHONY: centroid
 
-centroid: build/gds/affc_pair.gds
-	PYTHON_EXE=$(PYTHON) checks/centroid $(SIZING) build/gds/affc_pair.gds affc_pair
+CENTROID_CELLS = affc_pair $(PAIR_SIZES)
+
+centroid: $(CENTROID_CELLS:%=build/gds/%.gds)
+	@for cell in $(CENTROID_CELLS); do \
+	    $(sizing_of); \
+	    echo "centroid: $$cell"; \
+	    PYTHON_EXE=$(PYTHON) checks/centroid $$sizing build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # signoff runs even after failed tests, so every run prints both results
 test: all

@@ -92,14 +92,15 @@ First review
      - A ring check that reads the drawing script's own ring list passes
        when a ring is deleted or forgotten.
      - serious
-     - ``checks/rings`` reads the device groups from the cell's dict and
-       searches the GDS for a closed tap ring of the right kind around each
-       group.
+     - ``checks/rings`` reads the device groups from the ``group`` keys of
+       the sizing dict, which the drawing code never writes, and searches
+       the GDS for a closed tap ring of the right kind around each group.
      - ``tests/rings.test`` (present, missing, open and wrong-kind rings,
        uncontacted taps, rings merged with device diffusion, ntap rings in
        an NWell of their own, the seal ring, unlisted groups, groups of one
        size, nested rings in both orders, the GDS, dict and tool input
-       cases, rings-affc-pair); ``tests/rings_kit.test`` (29 layouts drawn
+       cases, rings-affc-pair and the smallest and largest sizes);
+       ``tests/rings_kit.test`` (29 layouts drawn
        by the kit's generators, table in ``doc/cells.rst``); fault
        ring_removed in ``signoff/affc.toml``
    * - R8
@@ -302,6 +303,93 @@ sign-off run at commit c8ef4df on the hand-chosen design point
      - ``tests/target.test`` target-limit-gbw-min; signoff gbw/schematic
        (least 1.53 MHz at slow_hot, vcm -0.15 V); step 6 (prediction check
        at the three corners)
+
+Review of the block layout
+--------------------------
+
+A fourth review read the plan's block layout with the design point of the
+schematic and its measured figures. It reported seven cases, none serious.
+L2 to L6 bind cells and steps that are not drawn yet and stay open until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A ring check that wants one tap ring of one kind around a group
+       fails a clean block whose groups mix NMOS and PMOS or follow the
+       netlist's stages.
+     - medium
+     - Every device and capacitor of the sizing dict has a ``group`` key,
+       and a group holds one kind. The drawing scripts and the ring check
+       read the key, and the drawing code never writes it. A group whose
+       devices differ in size is judged whole.
+     - ``tests/netlist.test`` netlist-refuse-group_missing, -group_upper,
+       -group_empty, -group_nmos_pmos, -group_pmos_nmos,
+       -group_cap_device and netlist-group-caps-shared;
+       ``tests/rings.test`` rings-two-present (two groups, each in its own
+       ring), rings-named-*, rings-mixed-* (groups of two sizes) and
+       rings-affc-pair; every further cell at steps 8 and 9
+   * - L2
+     - Ca cut to a third is already caught by the phase-margin row on the
+       schematic, yet was to land with the extracted block, and the two LVS
+       faults waited one step past the first top-level LVS.
+     - medium
+     - The ca_third fault lands with compensation sizing, the fbs_width_half
+       and second_to_fbs_short faults with the assembled layout.
+     - pending rows notaffa:fault:ca_third, notaffa:fault:fbs_width_half
+       and notaffa:fault:second_to_fbs_short
+   * - L3
+     - The kit deck's LU.b flags a diffusion only when no part of it is
+       near a tie, so a six-row bias bank without tap rows passes it.
+     - medium
+     - Our own LU.b measurement lands with affc_nbias and runs on every
+       cell. The pair takes four rows only when its ring stays within 36 um
+       in its shorter direction.
+     - pending row notaffa:rule_lu_b; ``tests/pair.test`` pair-rows-span
+       and pair-rows-span-inside
+   * - L4
+     - V1 was put at 0.8 pF, where the gates on it measure about 0.165 pF.
+     - minor
+     - Number corrected.
+     - post-layout loop bench at step 10
+   * - L5
+     - The Ca plate resistance was given as the reason for RC extraction,
+       but its zero lies near 6 GHz.
+     - minor
+     - RC extraction stays because the specification asks for it.
+     - none needed
+   * - L6
+     - X1 and V2 cannot be kept away from INP and INN inside the pair, and
+       V2 would have crossed the input region.
+     - minor
+     - V2's pull-up moves into the output cell, the array faces the
+       transistors with its V2 side, and the rule holds for V1 and V2
+       outside the pair.
+     - extracted coupling from V2 to INP and INN at step 9
+   * - L7
+     - The cap array drawn at the amplifier's 36 and 32 units fails a test
+       that holds Ca and Cm near 5 pF and 4 pF, and the pair's schematic was
+       written by hand at an old size.
+     - minor
+     - Both cells are drawn from the sizing dict, and their schematics are
+       written from it by ``cells/affc_pair_spice.tcl`` and
+       ``cells/affc_caparray_spice.tcl``. The tests take their targets from
+       the sizing dict.
+     - ``tests/caparray.test`` caparray-netlist-1, caparray-ca,
+       caparray-cm and the extracted runs; ``tests/pair.test``
+       pair-netlist-1; ``tests/layout.test`` (both cells drawn from the
+       sizing dict at every limit and refused just past it);
+       ``tests/centroid.test`` centroid-affc-pair; the cells
+       affc_pair_smallest, affc_pair_largest, affc_caparray_smallest and
+       affc_caparray_largest in ``signoff/affc.toml``; the size sweep in
+       ``doc/cells.rst``
 
 Rules for parts not built yet
 -----------------------------

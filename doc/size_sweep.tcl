@@ -53,6 +53,7 @@ proc run_quiet {args} {
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             error "$args: $output"
         }
+        regsub {\n?child process exited abnormally$} $output {} output
         return [list [lindex $code 2] $output]
     }
     return [list 0 $output]
@@ -102,10 +103,12 @@ proc ports_of {spice} {
     return [string trim $ports]
 }
 
-proc signoff_run {names} {
+# One signoff run over NAMES in a configuration of its own. Returns, for
+# each name, drc and lvs as {status text}; a check that reports nothing for
+# a cell fails it.
+proc signoff_run {config names} {
     global root folder
-    set config [file join $folder sweep.toml]
-    set channel [open [file join $root $config] w]
+    set channel [open [file join $root $folder $config.toml] w]
     puts $channel "kind = \"analog\"\nkit = \"ihp-sg13g2\"\n"
     puts $channel "\[library\]\ncells = \[[join [lmap name $names {format {"%s"} $name}] {, }]\]"
     puts $channel "layout = \"$folder/build/gds/{cell}.gds\"\nschematic = \"$folder/cells/{cell}.spice\""
@@ -115,22 +118,36 @@ proc signoff_run {names} {
     }
     close $channel
     cd $root
-    catch {exec signoff run $config --only drc,lvs 2>@1} output
-    set report [file join $root build signoff sweep report.json]
+    set report [file join $root build signoff $config report.json]
+    file delete $report
+    catch {exec signoff run $folder/$config.toml --only drc,lvs 2>@1} output
     if {![file exists $report]} {
-        error "signoff wrote no report: $output"
+        error "signoff wrote no report for $config: $output"
     }
     set channel [open $report]
     set data [json::json2dict [read $channel]]
     close $channel
+
     set results {}
+    foreach name $names {
+        foreach check {drc lvs} {
+            dict set results $name $check {fail {no item in the report}}
+        }
+    }
     foreach check {drc lvs} {
         foreach item [dict get $data checks $check items] {
-            set name [dict get $item name]
-            if {[string match */* $name]} {
+            set path [split [dict get $item name] /]
+            set name [lindex $path 0]
+            if {![dict exists $results $name]} {
                 continue
             }
-            dict set results $name $check [list [dict get $item status] [dict get $item text]]
+            set status [dict get $item status]
+            set text [dict get $item text]
+            if {[llength $path] == 1} {
+                dict set results $name $check [list $status $text]
+            } elseif {$status ne "pass"} {
+                dict set results $name $check [list $status "[lindex $path 1]: $text"]
+            }
         }
     }
     return $results
@@ -160,7 +177,17 @@ foreach kind $kinds {
         }
     }
 }
-set results [signoff_run $drawn]
+# The pairs are checked together. Each cap array gets a run of its own,
+# because the kit's MIM.gR bounds the MIM area of a whole chip and would add
+# up every array of one run.
+set results {}
+set pairs [lsearch -all -inline $drawn pair_*]
+if {[llength $pairs]} {
+    set results [dict merge $results [signoff_run sweep_pair $pairs]]
+}
+foreach name [lsearch -all -inline $drawn caparray_*] {
+    set results [dict merge $results [signoff_run sweep_$name [list $name]]]
+}
 
 puts [format "%-34s  %-8s  %-6s  %s" size drc lvs note]
 dict for {name row} $rows {
@@ -172,7 +199,7 @@ dict for {name row} $rows {
         foreach check {drc lvs} {
             lassign [dict get $results $name $check] status text
             if {$status ne "pass"} {
-                append note "$check: $text "
+                append note "$check: [string range $text 0 120] "
             }
         }
         puts [format "%-34s  %-8s  %-6s  %s" $name $drc $lvs [string trim $note]]

@@ -325,4 +325,15 @@ test centroid-affc-pair {the drawn pair holds the units of sizing/paper.tcl in c
     run_centroid [file join $root sizing paper.tcl] [file join $root build gds affc_pair.gds] affc_pair
 } -match regexp -result {^exit 0\nM1A: 40 units, centroid \S+ \S+ um, per row (20 20|10 10 10 10)\nM1B: 40 units, centroid \S+ \S+ um, per row (20 20|10 10 10 10)\n$}
 
+# The ends of the sizes, drawn by make from cells/sizes.dict
+test centroid-affc-pair-smallest {the smallest pair size is in common centroid} -body {
+    run_centroid [file join $root build sizes affc_pair_smallest.tcl] \
+        [file join $root build gds affc_pair_smallest.gds] affc_pair_smallest
+} -match regexp -result {^exit 0\nM1A: 4 units, centroid \S+ \S+ um, per row 2 2\nM1B: 4 units, centroid \S+ \S+ um, per row 2 2\n$}
+
+test centroid-affc-pair-largest {the largest pair size is in common centroid} -body {
+    run_centroid [file join $root build sizes affc_pair_largest.tcl] \
+        [file join $root build gds affc_pair_largest.gds] affc_pair_largest
+} -match regexp -result {^exit 0\nM1A: 48 units, centroid \S+ \S+ um, per row (24 24|12 12 12 12)\nM1B: 48 units, centroid \S+ \S+ um, per row (24 24|12 12 12 12)\n$}
+
 cleanupTests

@@ -436,8 +436,19 @@ test rings-mixed-faults-reversed {the same with the faults swapped} -body {
 
 # PAIR LAYOUT
 
+# The ring holds the pair's 80 units and its 8 dummies of the same size.
 test rings-affc-pair {the drawn pair sits in a closed ptap ring} -body {
     run_rings [file join $root sizing paper.tcl] [file join $root build gds affc_pair.gds] affc_pair pair
-} -match regexp -result {^exit 0\npair: closed ptap ring around 80 gates\n$}
+} -match regexp -result {^exit 0\npair: closed ptap ring around 88 gates \(80 expected\)\n$}
+
+test rings-affc-pair-smallest {the smallest pair size sits in a closed ptap ring} -body {
+    run_rings [file join $root build sizes affc_pair_smallest.tcl] \
+        [file join $root build gds affc_pair_smallest.gds] affc_pair_smallest pair
+} -match regexp -result {^exit 0\npair: closed ptap ring around \d+ gates \(8 expected\)\n$}
+
+test rings-affc-pair-largest {the largest pair size sits in a closed ptap ring} -body {
+    run_rings [file join $root build sizes affc_pair_largest.tcl] \
+        [file join $root build gds affc_pair_largest.gds] affc_pair_largest pair
+} -match regexp -result {^exit 0\npair: closed ptap ring around \d+ gates \(96 expected\)\n$}
 
 cleanupTests
