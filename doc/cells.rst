@@ -4,9 +4,10 @@ Cells of the AFFC amplifier
 The first two cells of ``affc`` are the ones whose matching depends most on
 the drawing: the input pair and the two compensation capacitors. Both are
 drawn by Magic Tcl scripts in ``layout/`` with the kit's device generators,
-and both take their sizes from a dict in ``cells/``, so that the sizing step
-can drive them later. The sizes below are the preliminary ones of the
-budget, not yet the output of sizing.
+from the same sizing dict as the amplifier's netlist (``sizing/paper.tcl``
+for the paper target), so that a resize redraws them. Each script draws one
+group of that dict, and the cell's own dict in ``cells/`` holds only the
+group's name and the few choices that the sizes cannot settle.
 
 affc_pair
 ---------
@@ -367,28 +368,97 @@ The last row had Cm's bottom on another net, so LVS matched 5 ports. Ten
 further sizes with units and counts drawn at random in the allowed ranges
 passed as well.
 
+Sizes
+-----
+
+Sizing may ask either cell for any size within the limits above, so both
+scripts were run over a grid of sizes outside CI with
+``tclsh doc/size_sweep.tcl`` at commit 9fcfd37. For each size it writes the
+paper sizing with the pair's or the array's sizes changed
+(``cells/sizes.tcl --sizes``), draws the cell, writes its schematic with the
+cell's generator, and runs ``signoff run --only drc,lvs`` on all drawn sizes.
+The pairs were judged in one run. Each cap array was judged in a run of its
+own, because the kit's recommended rule MIM.gR bounds the MIM area of a
+whole chip, and in one run it added up the arrays of every size (a first
+sweep failed every array on MIM.gR and nothing else). The run took 4 min.
+
+The pair was drawn with M1A and M1B of equal size:
+
+=================  ============================  ============================
+finger width um    L um                          units a device
+=================  ============================  ============================
+1, 2.5, 5, 10      0.13, 0.5, 2, 8               4, 16, 40, 48
+5                  2                             6, 10
+=================  ============================  ============================
+
+All 66 sizes passed drc and lvs. The array was drawn with both capacitors
+on one unit:
+
+=============================================  ===============================
+unit w by l um                                 Ca, Cm units
+=============================================  ===============================
+1.14 by 1.145, 2 by 2, 5 by 5, 10 by 10,       10 and 10, 36 and 32, 60 and 60
+20 by 20, 1.14 by 20, 20 by 1.14, 5 by 10,
+7.5 by 5
+10 by 10                                       10 and 60, 60 and 10
+=============================================  ===============================
+
+All 29 sizes passed drc and lvs. The sizes just past the limits were
+refused before anything was drawn, each with one line that names the key:
+
+==========================  ==================================================
+size                        refusal
+==========================  ==================================================
+pair, w 10.5 um             ``device M1A w/nf: a finger of 10.5 um is wider
+                            than 10 um`` (the sizing dict's own check)
+pair, L 0.12 um             ``device M1A l: 0.12 um is below 0.13 um`` (the
+                            sizing dict's own check)
+array, 1.14 by 1.14 um      ``cap CA unit: w 1.14 l 1.14 is 1.2996 um2, below
+                            the kit's 1.3 um2``
+array, 1.13 by 2 um         ``cap CA unit w: 1.13 um is below 1.14 um`` (the
+                            sizing dict's own check)
+array, 20.5 by 20 um        ``cap CA unit w: 20.5 um is above 20 um``
+array, 9 units of Ca        ``cap CA count: 9 is below 10``
+array, 61 units of Cm       ``cap CM count: 61 is above 60``
+==========================  ==================================================
+
+No size of the grid was both drawn and failed, so none is a listed miss.
+
 Results
 -------
 
-``signoff run signoff/affc.toml``, whole, at commit 158f0e7 ended
-``SIGNOFF OPEN`` with only the specification rows of ``affc`` open, so
-neither cell is signed off yet. For the two cells it reported the same
-figures as the first whole run at commit a36945b:
+``signoff run signoff/affc.toml``, whole, in the project's folder at commit
+9fcfd37 ended ``SIGNOFF OPEN`` with only the specification rows of ``affc``
+open, so no cell is signed off yet. It judged both cells and the four cells
+at the ends of their sizes (``cells/sizes.dict``):
 
-=============  =====  =====  =====  ========  =========
-cell           drc    lvs    pex    area um2  wiring fF
-=============  =====  =====  =====  ========  =========
-affc_pair      pass   pass   pass   298.16    32.88
-affc_caparray  pass   pass   pass   17273.84  443.29
-=============  =====  =====  =====  ========  =========
+======================  =====  =====================  =========  ========
+cell                    drc    lvs                    wiring fF  area um2
+======================  =====  =====================  =========  ========
+affc_pair               pass   88 devices, 6 ports    413.7      1,824
+affc_pair_smallest      pass   12 devices, 6 ports    18.06      51.46
+affc_pair_largest       pass   100 devices, 6 ports   1,742      11,051
+affc_caparray           pass   110 devices, 4 ports   667        18,299
+affc_caparray_smallest  pass   42 devices, 4 ports    54.76      1,001.9
+affc_caparray_largest   pass   168 devices, 4 ports   2,119      87,086
+======================  =====  =====================  =========  ========
 
-LVS matched 12 devices and 6 ports in the pair and 96 devices and 5 ports
-in the cap array. Both planted faults were caught in the same run:
-cmim_spacing (one dummy moved so that the MIM space is 0.4 um) failed drc,
-and ring_removed failed the own ring check ``make rings``.
+The wiring is pex's figure, extracted with capacitance only, as for every
+cell but ``affc``.
 
-The cap array has been redrawn since that run, and its present figures are
-in its own section.
+Both planted faults were caught in the same run: cmim_spacing (one dummy
+moved so that the MIM space is 0.4 um) failed drc, and ring_removed failed
+the own ring check ``make rings``. ``make rings`` and ``make centroid``
+pass on the pair and its two sizes, and ``tests/rings.test`` and
+``tests/centroid.test`` run both checks on them. ``make centroid`` at
+commit 3cd4046 printed, for the amplifier's pair:
+
+====  =====  ==================  ============
+dev   units  centroid x, y um    units a row
+====  =====  ==================  ============
+M1A   40     32.495, 13.99       10 10 10 10
+M1B   40     32.495, 13.99       10 10 10 10
+====  =====  ==================  ============
 
 Ring check on kit layouts
 -------------------------

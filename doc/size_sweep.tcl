@@ -68,7 +68,7 @@ proc draw {name cell changes} {
 
     set sizing [file join $root $folder sizes $name.tcl]
     lassign [run_quiet tclsh [file join $root cells sizes.tcl] --sizes $sizes $name \
-        [file join $root $base] $sizing] status output
+        $base $sizing] status output
     if {$status} {
         return [list refused [lindex [split [string trim $output] \n] end]]
     }
