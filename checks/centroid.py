@@ -1,4 +1,3 @@
-import os
 import sys
 import traceback
 from fractions import Fraction
@@ -9,6 +8,8 @@ except ImportError:
     print(f"centroid: the klayout module is missing from {sys.executable}, "
           f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
     sys.exit(2)
+
+from gds import CheckError, read_layout
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -21,9 +22,6 @@ LABEL_PURPOSE = 25
 
 GRID = Fraction("0.005")  # um
 
-
-class CheckError(Exception):
-    pass
 
 
 # DEVICES
@@ -58,28 +56,6 @@ def read_devices(lines):
 
 
 # LAYOUT
-
-def read_layout(path, cell_name):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: GDS not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read GDS: {str(error).splitlines()[0]}")
-
-    tops = layout.top_cells()
-    names = " ".join(sorted(cell.name for cell in tops)) or "none"
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell '{cell_name}' in the file (top cells: {names})")
-        return layout, cell
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), "
-                         f"name the one to check as the third argument")
-    return layout, tops[0]
-
 
 # The whole cell is flattened into one circuit, so the labels of the kit's
 # device cells (G, D, S) join the port labels in a net's name.

@@ -1,4 +1,3 @@
-import os
 import sys
 import traceback
 
@@ -8,6 +7,8 @@ except ImportError:
     print(f"rings: the klayout module is missing from {sys.executable}, "
           f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
     sys.exit(2)
+
+from gds import CheckError, read_layout
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -24,9 +25,6 @@ BRIDGE = 1.0  # um, widest gap that makes a tap an open ring rather than no ring
 TAP_FOR = {"nmos": "ptap", "pmos": "ntap"}
 SIDES = ("left", "right", "bottom", "top")
 
-
-class CheckError(Exception):
-    pass
 
 
 # GROUPS
@@ -102,28 +100,6 @@ def read_groups(lines):
 
 
 # LAYOUT
-
-def read_layout(path, cell_name):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: GDS not found")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: cannot read GDS: {str(error).splitlines()[0]}")
-
-    tops = layout.top_cells()
-    names = " ".join(sorted(cell.name for cell in tops)) or "none"
-    if cell_name is not None:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise CheckError(f"{path}: no cell '{cell_name}' in the file (top cells: {names})")
-        return layout, cell
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells ({names}), "
-                         f"name the one to check as the third argument")
-    return layout, tops[0]
-
 
 class Ring:
     def __init__(self, tap, band, hole):

@@ -257,15 +257,7 @@ proc layout::arrangement {path} {
     if {![file isfile $path]} {
         fail "cannot read $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string index [string trimleft $line] 0] ne "#"} {
-            append body $line \n
-        }
-    }
+    set body [netlist::uncommented $path]
     if {[catch {dict size $body}]} {
         fail "$path is not a Tcl dict"
     }

@@ -71,19 +71,23 @@ proc netlist::read_dict {path {where ""}} {
     if {![file isfile $path]} {
         fail "$where: no such sizing file"
     }
+    set body [uncommented $path]
+    if {[catch {dict size $body}]} {
+        fail "$where: not a Tcl dict"
+    }
+    return $body
+}
+
+# The text of a file less its comments, which are whole lines starting with #
+proc netlist::uncommented {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-
-    # Comments are whole lines starting with #, and the rest must be a dict.
     set body {}
     foreach line [split $text \n] {
         if {[string index [string trimleft $line] 0] ne "#"} {
             append body $line \n
         }
-    }
-    if {[catch {dict size $body}]} {
-        fail "$where: not a Tcl dict"
     }
     return $body
 }

@@ -1,0 +1,30 @@
+import os
+
+import klayout.db as db
+
+
+class CheckError(Exception):
+    pass
+
+
+# The named cell, or the file's only top cell
+def read_layout(path, cell_name):
+    if not os.path.isfile(path):
+        raise CheckError(f"{path}: GDS not found")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path}: cannot read GDS: {str(error).splitlines()[0]}")
+
+    tops = layout.top_cells()
+    names = " ".join(sorted(cell.name for cell in tops)) or "none"
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise CheckError(f"{path}: no cell '{cell_name}' in the file (top cells: {names})")
+        return layout, cell
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}), "
+                         f"name the one to check as the third argument")
+    return layout, tops[0]
