@@ -78,14 +78,18 @@ proc caparray::unit_contacts {} {
 # TopMetal1 ring, both VSS. TopVia1 joins the two in a strip outside each
 # side of the frame. The ring reaches down to the cell's lower edge, where
 # VSS is labelled, over the Metal4 spine there.
+# Outer edges of the units of the dummy ring
+proc caparray::outline {} {
+    lassign [at 0 0] left bottom
+    lassign [at [expr {[size high] - 1}] [expr {[size across] - 1}]] right top
+    return [list $left $bottom [expr {$right + [size w]}] [expr {$top + [size l]}]]
+}
+
 proc caparray::dummy_ring {} {
     set rings [size rings]
     set last_row [expr {[size high] - 1}]
     set last_column [expr {[size across] - 1}]
-    lassign [at 0 0] left bottom
-    lassign [at $last_row $last_column] right top
-    set right [expr {$right + [size w]}]
-    set top [expr {$top + [size l]}]
+    lassign [outline] left bottom right top
     lassign [at [expr {$rings - 1}] [expr {$rings - 1}]] inner_left inner_bottom
     set inner_left [expr {$inner_left + [size w]}]
     set inner_bottom [expr {$inner_bottom + [size l]}]
@@ -117,12 +121,7 @@ proc caparray::dummy_ring {} {
 }
 
 proc caparray::dummy_contacts {} {
-    set last_row [expr {[size high] - 1}]
-    set last_column [expr {[size across] - 1}]
-    lassign [at 0 0] left bottom
-    lassign [at $last_row $last_column] right top
-    set right [expr {$right + [size w]}]
-    set top [expr {$top + [size l]}]
+    lassign [outline] left bottom right top
     set near [rule mim_topvia1]
     set top [expr {$top + [size top_y] - [rule topvia1_top] + [rule topvia1_metal5]}]
     layout::via via5 [expr {$left - $near - [size via5]}] $bottom [expr {$left - $near}] $top
