@@ -40,8 +40,8 @@ set usage "usage: notaffa STAGE TARGET
 Stages (in order): target characterise size predict netlist bench layout views.
 Built so far: target, characterise, netlist, check, gmid, sweep,
 headroom, offset, relations and margin. Until the size stage exists,
-netlist reads the hand-chosen sizing/NAME.tcl. The cells affc_pair and
-affc_caparray are drawn from cells/*.dict by `make`."
+netlist reads the hand-chosen sizing/NAME.tcl. `make` draws the cells
+affc_pair and affc_caparray from the same sizing dict."
 
 # HELP
 

@@ -45,17 +45,18 @@ affc_caparray_largest, and sign-off judges them with the two cells.
 `tclsh doc/size_sweep.tcl` draws both cells over the grid in
 `doc/cells.rst` and runs sign-off's drc and lvs on each, outside CI.
 
-At commit 36534fa, `.ci/run` on a clean clone with an empty HOME passed 973
-tcltest cases and failed one, the listed miss target-safe-memory.
+At commit d288669, `.ci/run` on a clean clone with an empty HOME passed
+1182 tcltest cases and failed one, the listed miss target-safe-memory.
 `signoff run signoff/affc.toml` then passed drc, lvs, pex and faults for
-both cells, measured every row of `affc` on the schematic at every locked
-corner and input level, and ended with
+both cells and the four cells at the ends of their sizes, measured every
+row of `affc` on the schematic at every locked corner and input level, and
+ended with
 
     SIGNOFF OPEN affc (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
 
 because `affc` has no layout yet, so its rows stay open for the extracted
 netlist. The lock check has nothing to compare in a clone outside the
-project's folder. Run in the project's own folder at commit 50bbeba, the
+project's folder. Run in the project's own folder at commit 9fcfd37, the
 same command passed lock as well (5 passed). Every open item is listed in
 `signoff/pending`.
 
