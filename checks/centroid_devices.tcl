@@ -17,12 +17,8 @@ if {[catch {netlist::check $path [netlist::read_dict $path]} sizing]} {
 }
 
 # MEMBERS
-set devices [dict filter [dict get $sizing devices] script {name device} {
-    expr {[dict get $device group] eq $group}
-}]
-set caps [dict keys [dict filter [dict get $sizing caps] script {name cap} {
-    expr {[dict get $cap group] eq $group}
-}]]
+set devices [netlist::members $sizing devices $group]
+set caps [dict keys [netlist::members $sizing caps $group]]
 if {![dict size $devices] && ![llength $caps]} {
     fail "$path: no device or capacitor is in group '$group'"
 }

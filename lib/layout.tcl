@@ -243,9 +243,7 @@ proc layout::sizing {} {
 # The members of GROUP in the sizing dict's PART (devices or caps), as a
 # dict name -> entry
 proc layout::members {sizing part group} {
-    set found [dict filter [dict get $sizing $part] script {name entry} {
-        expr {[dict get $entry group] eq $group}
-    }]
+    set found [netlist::members $sizing $part $group]
     if {[dict size $found] == 0} {
         fail "$part: no member of group $group in the sizing dict"
     }

@@ -287,6 +287,14 @@ proc netlist::check {path sizing} {
     return $sizing
 }
 
+# The members of GROUP in the checked sizing dict's PART (devices or caps),
+# as a dict name -> entry
+proc netlist::members {sizing part group} {
+    return [dict filter [dict get $sizing $part] script {name entry} {
+        expr {[dict get $entry group] eq $group}
+    }]
+}
+
 # WRITING
 
 # Ports of a stage: the nets that it shares with another stage or with the
