@@ -300,8 +300,11 @@ test netlist-change-cap-count "one more $cap adds one instance" -body {
 
 # REFUSALS
 
-proc refusal {name} {
-    set path $::cases/$name.tcl
+proc refusal {name {folder ""}} {
+    if {$folder eq ""} {
+        set folder $::cases
+    }
+    set path $folder/$name.tcl
     try {
         netlist::check $path [netlist::read_dict [file join $::root $path] $path]
     } trap NOTAFFA {message} {
@@ -339,20 +342,48 @@ foreach {name message} {
     ibias_zero       {ibias: 0 is not above 0}
     not_dict         {not a Tcl dict}
     nokit            {no such sizing file}
-    group_missing    {device MA: no key 'group'}
-    group_upper      {device MA group: 'Pair' is not a lower-case group name}
-    group_empty      {device MA group: '' is not a lower-case group name}
-    group_nmos_pmos  {device MP group: pair holds MA (nmos), so it cannot hold 'pmos'}
-    group_pmos_nmos  {device MN group: out_p holds MP (pmos), so it cannot hold 'nmos'}
-    group_cap_device {cap CC group: pair holds MA (nmos), so it cannot hold 'cap_cmim'}
 } {
     test netlist-refuse-$name "$name.tcl is refused" -body {
         refusal $name
     } -result "$cases/$name.tcl: $message"
 }
 
+# GROUPS
+# Each case is small.tcl with one entry changed, written under build/tests.
+set variants build/tests/netlist
+
+proc variant {name from to} {
+    set text [contents [file join $::root $::cases small.tcl]]
+    if {[string first $from $text] < 0} {
+        error "small.tcl holds no '$from'"
+    }
+    set channel [open [file join $::root $::variants $name.tcl] w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $::variants/$name.tcl
+}
+
+foreach {name from to message} [list \
+    group_missing "MA \{group pair " "MA \{" {device MA: no key 'group'} \
+    group_upper "MA \{group pair " "MA \{group Pair " {device MA group: 'Pair' is not a lower-case group name} \
+    group_empty "MA \{group pair " "MA \{group \{\} " {device MA group: '' is not a lower-case group name} \
+    group_nmos_pmos "MP \{group out_p " "MP \{group pair " \
+        {device MP group: pair holds MA (nmos), so it cannot hold 'pmos'} \
+    group_pmos_nmos "MN \{group out_n " "MN \{group out_p " \
+        {device MN group: out_p holds MP (pmos), so it cannot hold 'nmos'} \
+    group_cap_device "CC \{group caps " "CC \{group pair " \
+        {cap CC group: pair holds MA (nmos), so it cannot hold 'cap_cmim'}] {
+    variant $name $from $to
+    test netlist-refuse-$name "small.tcl with $to is refused" -body {
+        refusal $name $variants
+    } -result "$variants/$name.tcl: $message"
+}
+
 test netlist-group-caps-shared {two caps in one group are accepted and written} -body {
-    set sizing [checked $cases/group_caps_shared.tcl]
+    set cc "pins \{top V1 bottom OUT\} c 10e-15\}"
+    variant group_caps_shared $cc "$cc\n    CD \{group caps stage output role \{second Miller\} unit\
+        \{w 2 l 2\} count 1\n        pins \{top V1 bottom OUT\} c 8e-15\}"
+    set sizing [checked $variants/group_caps_shared.tcl]
     list [dict get $sizing caps CD group] [problems [netlist::write $sizing] $sizing]
 } -result {caps {}}
 
