@@ -2,18 +2,7 @@ import sys
 import traceback
 from fractions import Fraction
 
-try:
-    import klayout.db as db
-except ImportError:
-    print(f"centroid: the klayout module is missing from {sys.executable}, "
-          f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
-    sys.exit(2)
-
-from gds import CheckError, read_layout
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
+from gds import ACTIV, CONT, GATPOLY, CheckError, db, read_layout
 
 # Metals and the vias above them, bottom up, with the kit's label purpose
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]

@@ -1,6 +1,18 @@
 import os
+import sys
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError:
+    check = os.path.splitext(os.path.basename(sys.argv[0]))[0]
+    print(f"{check}: the klayout module is missing from {sys.executable}, "
+          f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
+    sys.exit(2)
+
+# Kit layers that both checks read
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 
 
 class CheckError(Exception):

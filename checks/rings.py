@@ -1,18 +1,8 @@
 import sys
 import traceback
 
-try:
-    import klayout.db as db
-except ImportError:
-    print(f"rings: the klayout module is missing from {sys.executable}, "
-          f"set PYTHON_EXE to a python that imports klayout.db", file=sys.stderr)
-    sys.exit(2)
+from gds import ACTIV, CONT, GATPOLY, CheckError, db, read_layout
 
-from gds import CheckError, read_layout
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
