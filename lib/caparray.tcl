@@ -8,7 +8,6 @@ namespace eval caparray {
     variable count_max 60
     variable rings_max 2
     variable ground VSS             ;# net of the dummy units
-    variable arrangement_keys {group dummy_rings}
 }
 
 proc caparray::fail {message} {
@@ -26,24 +25,8 @@ proc caparray::max {args} {
 # ARRANGEMENT
 
 proc caparray::arrangement {path} {
-    variable arrangement_keys
     variable rings_max
-    set arrangement [layout::arrangement $path]
-    netlist::pairs $path $arrangement
-    foreach key $arrangement_keys {
-        if {![dict exists $arrangement $key]} {
-            fail "$key: missing from $path"
-        }
-    }
-    foreach key [dict keys $arrangement] {
-        if {$key ni $arrangement_keys} {
-            fail "$key: unknown key in $path"
-        }
-    }
-    set group [dict get $arrangement group]
-    if {![regexp {^[a-z][a-z0-9_]*$} $group]} {
-        fail "group: [netlist::shown $group] is not a group name"
-    }
+    set arrangement [layout::arrangement $path {group {} dummy_rings {}}]
     set rings [dict get $arrangement dummy_rings]
     if {![regexp {^[1-9][0-9]*$} $rings] || $rings > $rings_max} {
         fail "dummy_rings: [netlist::shown $rings] is not a whole number from 1 to $rings_max"

@@ -250,8 +250,11 @@ proc layout::members {sizing part group} {
     return $found
 }
 
-# A cell's own dict: arrangement only, comments allowed on whole lines
-proc layout::arrangement {path} {
+# A cell's own dict: arrangement only, comments allowed on whole lines.
+# KEYS maps each key the cell takes to its default, {} where the key must be
+# given. Returns the dict with the defaults filled in; a key given twice or
+# not taken, and a group that is no group name, are refused.
+proc layout::arrangement {path keys} {
     if {![file isfile $path]} {
         fail "cannot read $path"
     }
@@ -259,7 +262,27 @@ proc layout::arrangement {path} {
     if {[catch {dict size $body}]} {
         fail "$path is not a Tcl dict"
     }
-    return $body
+    netlist::pairs $path $body
+    foreach key [dict keys $body] {
+        if {![dict exists $keys $key]} {
+            fail "$key: unknown key in $path"
+        }
+    }
+    set arrangement {}
+    dict for {key default} $keys {
+        if {[dict exists $body $key]} {
+            dict set arrangement $key [dict get $body $key]
+        } elseif {$default ne ""} {
+            dict set arrangement $key $default
+        } else {
+            fail "$key: missing from $path"
+        }
+    }
+    if {[dict exists $arrangement group]
+            && ![regexp {^[a-z][a-z0-9_]*$} [dict get $arrangement group]]} {
+        fail "group: [netlist::shown [dict get $arrangement group]] in $path is not a group name"
+    }
+    return $arrangement
 }
 
 # The name of the cell to draw: NOTAFFA_CELL, or the script's own

@@ -172,27 +172,13 @@ proc pair::devices {sizing group} {
 # of a row
 proc pair::arrangement {path} {
     variable end_dummy_range
-    set text [layout::arrangement $path]
-    foreach key [dict keys $text] {
-        if {$key ni {group end_dummies}} {
-            fail "$key: unknown key in $path"
-        }
-    }
-    if {![dict exists $text group]} {
-        fail "group: missing from $path"
-    }
-    if {![regexp {^[a-z][a-z0-9_]*$} [dict get $text group]]} {
-        fail "group: '[dict get $text group]' in $path is not a group name"
-    }
-    set dummies 1
-    if {[dict exists $text end_dummies]} {
-        set dummies [dict get $text end_dummies]
-    }
+    set arrangement [layout::arrangement $path {group {} end_dummies 1}]
+    set dummies [dict get $arrangement end_dummies]
     lassign $end_dummy_range least most
     if {![regexp {^[1-9][0-9]*$} $dummies] || $dummies < $least || $dummies > $most} {
         fail "end_dummies: '$dummies' in $path is not a whole number from $least to $most"
     }
-    return [dict create group [dict get $text group] end_dummies $dummies]
+    return $arrangement
 }
 
 # ROWS

@@ -205,4 +205,10 @@ test caparray-extracted-coupling {the top plates of Ca and Cm couple by less tha
     expr {[dict get $extracted top_coupling_ff] < 10.0}
 } -result 1
 
+test caparray-arrangement-twice {a key given twice is refused, not taken from its last line} -body {
+    set path [file join $root tests cases layout caparray_rings_twice.dict]
+    catch {caparray::arrangement $path} message
+    string map [list $path PATH] $message
+} -result {PATH: 'dummy_rings' given twice}
+
 cleanupTests

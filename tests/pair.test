@@ -385,4 +385,14 @@ test pair-arrangement-no-group {a dict without its group is refused} -body {
     string map [list $cases/ {}] $message
 } -result {group: missing from pair_no_group.dict}
 
+test pair-arrangement-twice {a key given twice is refused, not taken from its last line} -body {
+    catch {pair::arrangement [file join $cases pair_group_twice.dict]} message
+    string map [list $cases/ {}] $message
+} -result {pair_group_twice.dict: 'group' given twice}
+
+test pair-arrangement-group-name {a group that is no group name is refused} -body {
+    catch {pair::arrangement [file join $cases pair_group_upper.dict]} message
+    string map [list $cases/ {}] $message
+} -result {group: 'Pair' in pair_group_upper.dict is not a group name}
+
 cleanupTests
