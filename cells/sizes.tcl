@@ -13,11 +13,14 @@ proc cap_value {unit count} {
 # Applies CHANGES (devices and caps, each name -> keys) to SIZING. A cap
 # that changes keeps c equal to its units' sum.
 proc resized {sizing changes where} {
+    netlist::pairs $where $changes
     dict for {part entries} $changes {
         if {$part ni {devices caps}} {
             netlist::fail "$where: unknown part [netlist::shown $part]"
         }
+        netlist::pairs "$where $part" $entries
         dict for {name keys} $entries {
+            netlist::pairs "$where $part $name" $keys
             if {![dict exists $sizing $part $name]} {
                 netlist::fail "$where: $part $name is not in the sizing dict"
             }
@@ -51,7 +54,14 @@ proc main {arguments} {
     if {![dict exists $sizes $name]} {
         netlist::fail "$list: no size named [netlist::shown $name]"
     }
-    set entry [dict get $sizes $name]
+    set entry [netlist::pairs "$list: $name" [dict get $sizes $name]]
+    if {![dict exists $entry cell]} {
+        netlist::fail "$list: $name: no key 'cell' naming the layout script that draws it"
+    }
+    set cell [dict get $entry cell]
+    if {![regexp {^[a-z][a-z0-9_]*$} $cell] || ![file isfile [file join $root layout $cell.tcl]]} {
+        netlist::fail "$list: $name cell: [netlist::shown $cell] has no layout script in layout/"
+    }
     set sizing [netlist::check $base [netlist::read_dict $base]]
     set sizing [resized $sizing [dict remove $entry cell] "$list: $name"]
     netlist::check "$name (from $base)" $sizing

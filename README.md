@@ -101,7 +101,11 @@ as `cells/affc_pair.spice` and `cells/affc_caparray.spice`, and tests check
 that each committed file is what its script writes. For the sizes,
 `tclsh cells/sizes.tcl NAME SIZING OUTPUT` writes the target's sizing with
 the changes of `cells/sizes.dict` to `build/sizes/NAME.tcl`, and make draws
-and writes the cell's schematic from it.
+and writes the cell's schematic from it. Each entry names, under `cell`, the
+layout script that draws it, and sizes.tcl refuses an entry without one, a
+key given twice and a device or key that the sizing does not hold; a
+capacitor's `c` is rewritten as its units' sum by the kit's model
+(tests/sizes.test compares an oblong unit with ngspice).
 
 `make test` runs the tcltest suite and then sign-off, whatever the suite
 printed, and fails when either failed. A failing test that is listed in
