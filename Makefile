@@ -49,10 +49,10 @@ $(PAIR_SIZES:%=build/gds/%.gds): build/gds/%.gds: layout/affc_pair.tcl cells/aff
 $(CAPARRAY_SIZES:%=build/gds/%.gds): build/gds/%.gds: layout/affc_caparray.tcl cells/affc_caparray.dict build/sizes/%.tcl lib/layout.tcl lib/netlist.tcl
 	$(call draw,$*,affc_caparray,build/sizes/$*.tcl)
 
-$(PAIR_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_pair_spice.tcl build/sizes/%.tcl lib/netlist.tcl
+$(PAIR_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_pair_spice.tcl build/sizes/%.tcl lib/netlist.tcl lib/layout.tcl
 	tclsh $< build/sizes/$*.tcl $* $@
 
-$(CAPARRAY_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_caparray_spice.tcl build/sizes/%.tcl lib/netlist.tcl
+$(CAPARRAY_SIZES:%=build/sizes/%.spice): build/sizes/%.spice: cells/affc_caparray_spice.tcl build/sizes/%.tcl lib/netlist.tcl lib/layout.tcl
 	tclsh $< build/sizes/$*.tcl $* $@
 
 $(CAPARRAY_SIZES:%=build/gds/%.gds) $(CAPARRAY_SIZES:%=build/sizes/%.spice) build/gds/affc_caparray.gds: lib/caparray.tcl

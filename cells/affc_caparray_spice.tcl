@@ -6,19 +6,20 @@ if {$argc < 1 || $argc > 3} {
     puts stderr "usage: tclsh cells/affc_caparray_spice.tcl SIZING \[CELL \[OUTPUT\]\]"
     exit 2
 }
-lassign $argv sizing cell output
+lassign $argv sizing_path cell output
 if {$cell eq ""} {
     set cell affc_caparray
 }
 if {$output eq ""} {
     set output [file join $here $cell.spice]
 }
+set sizing [layout::shown $sizing_path]
 
-if {[catch {caparray::load $sizing [file join $here affc_caparray.dict]} array options]} {
-    if {[lindex [dict get $options -errorcode] 0] ne "NOTAFFA"} {
-        return -options $options $array
-    }
-    puts stderr "$cell: $array"
+try {
+    layout::checked_cell CELL $cell
+    set array [caparray::load $sizing_path [file join $here affc_caparray.dict]]
+} trap NOTAFFA message {
+    puts stderr "$cell: $message"
     exit 1
 }
 set caps [dict get $array caps]
@@ -43,7 +44,4 @@ for {set index 1} {$index <= [caparray::dummies $geometry]} {incr index} {
 }
 lappend lines ".ends $cell"
 
-file mkdir [file dirname $output]
-set channel [open $output w]
-puts $channel [join $lines \n]
-close $channel
+layout::write_lines $output $lines

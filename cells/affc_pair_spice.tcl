@@ -13,17 +13,10 @@ if {$cell eq ""} {
     set cell affc_pair
 }
 
-# The sizing path is written into the header as given from the root, so the
-# committed file does not depend on where the script was run from.
-set shown [file normalize $sizing_path]
-if {[string first $root/ $shown] == 0} {
-    set shown [string range $shown [string length $root/] end]
-}
+set shown [layout::shown $sizing_path]
 
 try {
-    if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
-        netlist::fail "CELL: '$cell' is not a cell name"
-    }
+    layout::checked_cell CELL $cell
     if {$output eq ""} {
         set output [file join $here $cell.spice]
     }
@@ -61,7 +54,4 @@ foreach device [list [dict get $devices first] [dict get $devices second]] {
 }
 lappend lines {*}[lsort -dictionary $dummies] ".ends $cell"
 
-file mkdir [file dirname $output]
-set channel [open $output w]
-puts $channel [join $lines \n]
-close $channel
+layout::write_lines $output $lines

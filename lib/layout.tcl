@@ -289,12 +289,40 @@ proc layout::arrangement {path keys} {
 proc layout::cell_name {default} {
     global env
     if {[info exists env(NOTAFFA_CELL)] && $env(NOTAFFA_CELL) ne ""} {
-        if {![regexp {^[a-z][a-z0-9_]*$} $env(NOTAFFA_CELL)]} {
-            fail "NOTAFFA_CELL: '$env(NOTAFFA_CELL)' is not a cell name"
-        }
-        return $env(NOTAFFA_CELL)
+        return [checked_cell NOTAFFA_CELL $env(NOTAFFA_CELL)]
     }
     return $default
+}
+
+# NAME, refused under KEY unless it is a cell name
+proc layout::checked_cell {key name} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        fail "$key: '$name' is not a cell name"
+    }
+    return $name
+}
+
+# SCHEMATICS
+
+# A path as given from the project's root where it lies inside it, so a
+# generated header does not depend on where its writer was run from
+proc layout::shown {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return $path
+}
+
+# Writes LINES to PATH through a part file, so a writer that stops halfway
+# leaves no file that make takes as current
+proc layout::write_lines {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
 }
 
 # OUTPUT

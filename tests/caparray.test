@@ -74,6 +74,14 @@ test caparray-netlist-missing {a missing sizing dict stops the generator with on
     list $status [string map [list $runs/ {}] $message] [file exists $output]
 } -result {1 {affc_caparray: nokit.tcl: no such sizing file} 0}
 
+test caparray-netlist-cell-name {a cell name that is no cell name stops the generator with one line} -body {
+    set output [file join $runs Affc.spice]
+    file delete $output
+    set status [catch {exec [info nameofexecutable] [file join $root cells affc_caparray_spice.tcl] \
+        $paper Affc $output} message]
+    list $status $message [file exists $output]
+} -result {1 {Affc: CELL: 'Affc' is not a cell name} 0}
+
 test caparray-netlist-usage {the generator without a sizing dict prints its usage} -body {
     catch {exec [info nameofexecutable] [file join $root cells affc_caparray_spice.tcl]} message options
     list [lindex [dict get $options -errorcode] 2] $message
