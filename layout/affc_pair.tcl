@@ -101,8 +101,7 @@ proc pair::wire_units {plan} {
             if {abs($end - $sd_end) > 1e-6} {
                 layout::rect metal1 [expr {$strip - $strip_half}] $sd_end [expr {$strip + $strip_half}] $end
             }
-            layout::via via1 [expr {$strip - $via / 2.0}] [expr {$track - $via / 2.0}] \
-                [expr {$strip + $via / 2.0}] [expr {$track + $via / 2.0}]
+            layout::via_at via1 $strip $track
         }
 
         # gate strap from the pad up to its track
@@ -110,8 +109,7 @@ proc pair::wire_units {plan} {
         set near [expr {$y + $side * $pad_near}]
         set reach [expr {max(abs($track - $near) + $beyond, [dict get $pitch strap_least])}]
         layout::rect metal1 [expr {$x - $strap_half}] $near [expr {$x + $strap_half}] [expr {$near + $side * $reach}]
-        layout::via via1 [expr {$x - $via / 2.0}] [expr {$track - $via / 2.0}] \
-            [expr {$x + $via / 2.0}] [expr {$track + $via / 2.0}]
+        layout::via_at via1 $x $track
     }
 }
 
@@ -120,7 +118,6 @@ proc pair::wire_units {plan} {
 # same tracks on both sides.
 proc pair::wire_straps {plan} {
     set pitch [dict get $plan pitch]
-    set via [dict get $pitch via]
     set half_track [expr {[dict get $pitch track_width] / 2.0}]
     set half_strap [expr {[dict get $pitch m3_width] / 2.0}]
     lassign [dict get $plan track_span] left right
@@ -140,8 +137,7 @@ proc pair::wire_straps {plan} {
         foreach track $drawn {
             lassign $track name y
             if {$name eq $net} {
-                layout::via via2 [expr {$x - $via / 2.0}] [expr {$y - $via / 2.0}] \
-                    [expr {$x + $via / 2.0}] [expr {$y + $via / 2.0}]
+                layout::via_at via2 $x $y
             }
         }
     }
