@@ -13,7 +13,7 @@ if {$cell eq ""} {
 if {$output eq ""} {
     set output [file join $here $cell.spice]
 }
-set sizing [layout::shown $sizing_path]
+set sizing [target::relative $sizing_path]
 
 try {
     layout::checked_cell CELL $cell

@@ -13,7 +13,7 @@ if {$cell eq ""} {
     set cell affc_pair
 }
 
-set shown [layout::shown $sizing_path]
+set shown [target::relative $sizing_path]
 
 try {
     layout::checked_cell CELL $cell

@@ -1,4 +1,5 @@
 package provide notaffa::gmid 1.0
+package require notaffa::target
 
 namespace eval gmid {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -52,16 +53,6 @@ proc gmid::table_name {device corner temp length} {
 proc gmid::table_path {name} {
     variable tables
     return [file join $tables $name.csv]
-}
-
-# Path as printed: relative to the project when it lies inside it
-proc gmid::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
 }
 
 # Device, corner, temperature and length of a table name, or a refusal
@@ -185,7 +176,7 @@ proc gmid::cli_sweep {args} {
     set run [file join $root build gmid run $name]
     file delete -force $run
     file mkdir $run
-    set deck [shown [file join $run $name.cir]]
+    set deck [target::relative [file join $run $name.cir]]
     set channel [open [file join $run $name.cir] w]
     puts -nonewline $channel [deck $device $corner $temp $length]
     close $channel
@@ -245,7 +236,7 @@ proc gmid::convert {name dir} {
     lassign [parse_name $name] device
     package require csv
     package require notaffa::results
-    set deck [shown [file join $dir $name.cir]]
+    set deck [target::relative [file join $dir $name.cir]]
     set points [expr {$vgs_count * [llength $vds_list]}]
 
     set model [dict get $models $device]
@@ -344,7 +335,7 @@ proc gmid::cli_characterise {args} {
     set target [target::read [lindex $args 0]]
     set lines {}
     foreach path [tables_for $target] {
-        lappend lines [shown $path]
+        lappend lines [target::relative $path]
     }
     return [join $lines \n]
 }
@@ -357,7 +348,7 @@ proc gmid::load {path} {
     variable header
     set name [file rootname [file tail $path]]
     if {![file isfile $path]} {
-        fail "[shown $path] is missing, run make"
+        fail "[target::relative $path] is missing, run make"
     }
     set stamp [list [file mtime $path] [file size $path]]
     if {[dict exists $loaded $path stamp] && [dict get $loaded $path stamp] eq $stamp} {
@@ -496,7 +487,7 @@ proc gmid::locate {device l corner temp gmid vds vsb} {
         }
     }
     if {![llength $temps]} {
-        fail "no gm/ID tables in [shown $tables], run make"
+        fail "no gm/ID tables in [target::relative $tables], run make"
     }
     set temps [lsort -real -unique $temps]
     set match {}

@@ -1,5 +1,6 @@
 package provide notaffa::layout 1.0
 package require notaffa::netlist
+package require notaffa::target
 
 # Drawing helpers for the Magic layout scripts. Every coordinate is in um
 # and is snapped to the kit's manufacturing grid before Magic sees it.
@@ -303,17 +304,6 @@ proc layout::checked_cell {key name} {
 }
 
 # SCHEMATICS
-
-# A path as given from the project's root where it lies inside it, so a
-# generated header does not depend on where its writer was run from
-proc layout::shown {path} {
-    variable root
-    set full [file normalize $path]
-    if {[string first $root/ $full] == 0} {
-        return [string range $full [string length $root/] end]
-    }
-    return $path
-}
 
 # Writes LINES to PATH through a part file, so a writer that stops halfway
 # leaves no file that make takes as current

@@ -24,14 +24,6 @@ proc offset::read_text {path} {
     return $text
 }
 
-proc offset::relative {path} {
-    variable root
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
-}
-
 # KIT MISMATCH
 
 proc offset::mismatch_file {} {
@@ -314,7 +306,7 @@ proc offset::measure {folder bench corner netlist sizing mismatch count} {
     lassign [op_deck $bench $corner $netlist $sizing] text names
     set run [file join $folder op]
     set output [simulate $run $text]
-    set figures [results::figures [relative $run]/offset.sp $output [list vos_mv iq_ua {*}$names]]
+    set figures [results::figures [target::relative $run]/offset.sp $output [list vos_mv iq_ua {*}$names]]
     set terms [terms $sizing $figures]
     set gm1 [dict get [lindex $terms 0] gm]
     set estimate [pelgrom $gm1 $terms $mismatch]
@@ -324,11 +316,11 @@ proc offset::measure {folder bench corner netlist sizing mismatch count} {
     for {set seed 1} {$seed <= $count} {incr seed} {
         set run [file join $folder seed_$seed]
         set output [simulate $run [sample_deck $bench $corner $seed $netlist]]
-        set sample [results::figures [relative $run]/offset.sp $output {vos_mv iq_ua}]
+        set sample [results::figures [target::relative $run]/offset.sp $output {vos_mv iq_ua}]
         lappend samples [list $seed [dict get $sample vos_mv] [dict get $sample iq_ua]]
     }
     set offsets [lmap sample $samples {lindex $sample 1}]
-    spread "[relative $folder]: $count samples" $offsets
+    spread "[target::relative $folder]: $count samples" $offsets
 
     return [dict create \
         nominal [dict filter $figures key vos_mv iq_ua] \

@@ -28,6 +28,7 @@ proc target::shown {text} {
     return '$text'
 }
 
+# Path as printed: relative to the project when it lies inside it
 proc target::relative {path} {
     variable root
     set path [file normalize $path]
