@@ -45,8 +45,8 @@ affc_caparray_largest, and sign-off judges them with the two cells.
 `tclsh doc/size_sweep.tcl` draws both cells over the grid in
 `doc/cells.rst` and runs sign-off's drc and lvs on each, outside CI.
 
-At commit d288669, `.ci/run` on a clean clone with an empty HOME passed
-1182 tcltest cases and failed one, the listed miss target-safe-memory.
+At commit 348a0a8, `.ci/run` on a clean clone with an empty HOME passed
+1206 tcltest cases and failed one, the listed miss target-safe-memory.
 `signoff run signoff/affc.toml` then passed drc, lvs, pex and faults for
 both cells and the four cells at the ends of their sizes, measured every
 row of `affc` on the schematic at every locked corner and input level, and
