@@ -391,6 +391,71 @@ then.
        affc_caparray_largest in ``signoff/affc.toml``; the size sweep in
        ``doc/cells.rst``
 
+Boundary cases of the measurement code
+--------------------------------------
+
+A random draw of 60 one-token changes to the project's measurement code (a
+comparison or an operator at a time, seed 5005) was run against the whole
+tcltest suite, and eight of the changes passed it. Each now has a case that
+tells the two apart, in the test file of its package. Each change was
+applied again to a copy of the tree holding the new cases, and the
+package's test file was run on the copy: every new case named below failed
+on its change, and all pass on the code as it stands. The Newton polygon's
+line holds four subtractions and the draw does not say which one it
+changed, so all four were run; the first was already caught by
+theory-roots-fourfold. No change was left without a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 30 32
+
+   * - code
+     - change
+     - case that no test held
+     - test that tells them apart
+   * - ``offset::op_deck``, anchor search
+     - ``< 0`` to ``<= 0``
+     - a bench whose print line is its first text
+     - ``tests/offset.test`` offset-op-deck-anchor-first
+   * - ``gmid::convert``, column search
+     - ``< 0`` to ``<= 0``
+     - a sweep whose wanted vector is its first column
+     - ``tests/gmid.test`` gmid-convert-columns (v(g) moved to the first
+       column converts to the same table)
+   * - ``results::table``, row count
+     - ``< 2`` to ``<= 2``
+     - a table with one data row
+     - ``tests/results.test`` results-table-one-row
+   * - ``step::edge``, backward scan
+     - ``>`` to ``>=`` against the band
+     - a sample exactly on the edge of the 1 % band
+     - ``tests/step.test`` step-band-edge and step-band-edge-swapped: 3 mV
+       from a level of 0 V is exactly 0.01 x 0.3 V in binary, and on the
+       edge counts as inside
+   * - ``theory::scan_points``
+     - ``<=`` to ``<``
+     - the last point of the crossing scan
+     - ``tests/theory.test`` theory-scan-ends (901 points from 1e-6 to
+       1000 times the root, both ends held)
+   * - ``theory::poly_multiply``
+     - ``||`` to ``&&``
+     - a product with one empty polynomial
+     - ``tests/theory.test`` theory-poly-multiply-empty, in both orders
+   * - ``theory::start_radii``, hull test
+     - one ``-`` to ``+``
+     - the starting radii of the root finder
+     - ``tests/theory.test`` theory-start-radii-spread (the second and third
+       subtraction) and theory-start-radii-pair (the fourth, which differs
+       only where the hull edge starts above power 0)
+   * - ``gmid::branch``, bias match
+     - ``< 1e-9`` to ``<= 1e-9``
+     - a table bias exactly 1e-9 V from the asked one
+     - ``tests/gmid.test`` gmid-refuse-vsb-limit and gmid-lookup-vsb-limit
+       (vsb 1e-9 and 0.5e-9 V against the tables' 0 V), gmid-branch-vds-limit
+       and gmid-branch-vds-inside (the same on rows of vds 0 given to the
+       branch search, because no double lies exactly 1e-9 from the tables'
+       vds of 0.1 and 0.6 V)
+
 Rules for parts not built yet
 -----------------------------
 

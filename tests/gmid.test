@@ -257,6 +257,29 @@ test gmid-refuse-vsb {a vsb without rows is refused} -body {
     refused {gmid::lookup nmos 1u tt 27 13 0.6 0.2}
 } -result {nmos_tt_27C_1um: vsb 0.2 V was not characterised (0 0.3 V)}
 
+# A bias is matched to the table's within 1e-9 V. From vsb 0 the asked 1e-9
+# lies exactly on that limit, so it is refused, and half of it is taken.
+test gmid-refuse-vsb-limit {a vsb exactly 1e-9 V from the table's is refused} -body {
+    refused {gmid::lookup nmos 1u tt 27 13 0.6 1e-9}
+} -result {nmos_tt_27C_1um: vsb 1e-09 V was not characterised (0 0.3 V)}
+
+test gmid-lookup-vsb-limit {a vsb 0.5e-9 V from the table's takes its rows} -body {
+    differs [gmid::lookup nmos 1u tt 27 13 0.6 0.5e-9] {vgs 0.30 id_w 0.31622776601683794}
+} -result {}
+
+# The tables' vds of 0.1 and 0.6 V lie no exact 1e-9 from any double, so
+# the vds limit is held on rows of vds 0 given to the branch search itself.
+# Rows are {vgs vds vsb id_w gmid}.
+set flat_rows {{0.1 0 0 1 20} {0.2 0 0 2 15} {0.3 0 0 3 10}}
+
+test gmid-branch-vds-limit {a vds exactly 1e-9 V from the table's is refused} -body {
+    refused {gmid::branch t [dict create {0.0 0.0} $flat_rows] 1e-9 0.0}
+} -result {t: vds 1e-09 V was not characterised (0 V)}
+
+test gmid-branch-vds-inside {a vds 0.5e-9 V from the table's takes its rows} -body {
+    gmid::branch t [dict create {0.0 0.0} $flat_rows] 0.5e-9 0.0
+} -result $flat_rows
+
 test gmid-refuse-device {an unknown device is refused} -body {
     refused {gmid::lookup nfet 1u tt 27 13}
 } -result {unknown device 'nfet' (nmos or pmos)}
@@ -573,6 +596,23 @@ proc changed_run {label index row script} {
 
 test gmid-convert-same {the wrdata files convert to the table that make wrote} -body {
     set lines [gmid::convert nmos_tt_27C_1um $run]
+    expr {[join $lines \n] eq [string trimright [read_text [file join $root build gmid nmos_tt_27C_1um.csv]] \n]}
+} -result 1
+
+# The columns are found by name, so an order with v(g) first converts alike.
+test gmid-convert-columns {wrdata files with v(g) as their first column convert to the same table} -body {
+    set copy [file join $scratch columns]
+    file delete -force $copy
+    file mkdir $copy
+    foreach file {sweep1.dat sweep2.dat} {
+        set lines {}
+        foreach line [split [string trimright [read_text [file join $run $file]] \n] \n] {
+            set fields [regexp -all -inline {\S+} $line]
+            lappend lines " [join [list [lindex $fields 1] [lindex $fields 0] {*}[lrange $fields 2 end]] {  }]"
+        }
+        write_text [file join $copy $file] [join $lines \n]
+    }
+    set lines [gmid::convert nmos_tt_27C_1um $copy]
     expr {[join $lines \n] eq [string trimright [read_text [file join $root build gmid nmos_tt_27C_1um.csv]] \n]}
 } -result 1
 

@@ -319,6 +319,14 @@ test offset-op-deck-anchor {a bench without its print line fails} -body {
     outcome {offset::op_deck "* t\n.control\nop\nquit\n.endc\n" [corner tt] /n/affc.spice $small}
 } -result {refused {benches/offset.sp holds no line 'print vos_mv iq_ua'}}
 
+# The corner's lines go after the title, so the print line is line 0 and the
+# operating-point lines follow the five corner lines.
+test offset-op-deck-anchor-first {a bench whose print line is its very first text takes the op lines after it} -body {
+    lassign [offset::op_deck "print vos_mv iq_ua\nquit\n" [corner tt] /n/affc.spice $small] text names
+    set lines [split $text \n]
+    list [lindex $lines 0] [lindex $lines 6] [llength $names]
+} -result {{print vos_mv iq_ua} {let m1a_1_gm = @n.xdut.xinput.xm1a_1.nsg13_lv_nmos[gm]} 16}
+
 # COMMAND ARGUMENTS
 test offset-options-default {30 samples unless asked} -body {
     offset::options targets/paper.tcl

@@ -390,6 +390,10 @@ test results-table-header-only {a header without data rows fails} -body {
 } -returnCodes error -errorCode NOTAFFA \
     -result "dc.cir: [file join $cases table_header_only.txt] has no data rows"
 
+test results-table-one-row {a header and a single data row make a table} -body {
+    results::table dc.cir [file join $cases table_one_row.txt]
+} -result {{v-sweep id v(d)} {{0.00000000e+00 1.34070701e-10 6.00000000e-01}}}
+
 test results-table-short-row {a row one field short fails} -body {
     results::table dc.cir [file join $cases table_short_row.txt]
 } -returnCodes error -errorCode NOTAFFA \

@@ -214,6 +214,17 @@ test step-band-inside-swapped {a late excursion 0.01 mV inside the band is ignor
 } -result {0.5 0.3}
 
 # SLEW AND PEAKS
+# The band is 0.01 x 0.3 V = 3 mV, and 3 mV from a level of 0 V is exactly
+# that in binary as well, so a late sample lies on the band's edge. On the
+# edge counts as inside.
+test step-band-edge {a late sample exactly on the band's edge is ignored, above the falling edge's level of 0 V} -body {
+    read_case band_edge.txt {settle_rise_us settle_fall_us}
+} -result {0.5 0.3}
+
+test step-band-edge-swapped {a late sample exactly on the band's edge is ignored, below the falling edge's level of 0 V} -body {
+    read_case band_edge_swapped.txt {settle_rise_us settle_fall_us}
+} -result {0.5 0.3}
+
 test step-slew-ramp {a straight fall of 0.3 V in 0.6 us slews 0.5 V/us} -body {
     read_case ramp.txt {slew_neg_vpus slope_fall_vpus}
 } -result {0.5 -0.5}

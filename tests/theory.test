@@ -38,6 +38,11 @@ test theory-poly-multiply {(1 + 2s)(3 + s) = 3 + 7s + 2s^2} -body {
     theory::poly_multiply {1 2} {3 1}
 } -result {3.0 7.0 2.0}
 
+# An empty list is the zero polynomial, and so is its product with any other
+test theory-poly-multiply-empty {a product with an empty polynomial is empty, in both orders} -body {
+    list [theory::poly_multiply {} {1 2}] [theory::poly_multiply {1 2} {}]
+} -result {{} {}}
+
 test theory-poly-add {polynomials of unequal length add term by term} -body {
     theory::poly_add {1 2} {3 1 5}
 } -result {4.0 3.0 5.0}
@@ -49,6 +54,36 @@ test theory-determinant {a 2 x 2 determinant of polynomials by hand} -body {
 } -result {-2.0 5.0 1.0}
 
 # ROOTS
+
+# Starting radii: each edge of the upper hull of (power, log |c|) from i to j
+# starts j - i roots on the circle where its two terms balance. For
+# (s+1)(s+1e3)(s+1e6) the hull keeps all four points, and the radii are
+# c0/c1 = 0.999, c1/c2 = 1000 and c2/c3 = 1.001001e6.
+test theory-start-radii-spread {three roots three decades apart start one to an edge, near their own size} -body {
+    set polynomial [theory::poly_multiply [theory::poly_multiply {1 1} {1e3 1}] {1e6 1}]
+    lmap entry [theory::start_radii $polynomial] {
+        lassign $entry radius count index
+        list [format %.6g $radius] $count $index
+    }
+} -result {{0.999 1 0} {1000 1 0} {1.001e+06 1 0}}
+
+# 1 + 1e-3 s + s^2 has its roots on the unit circle. The middle term lies
+# under the line from the outer two, so the hull drops it and one edge of
+# slope 0 starts both roots at radius 1.
+test theory-start-radii-hull {a middle term under the hull is dropped, and its edge starts two roots} -body {
+    theory::start_radii {1 1e-3 1}
+} -result {{1.0 2 0} {1.0 2 1}}
+
+# 1e-6 + s + 1e-4 s^2 + 1e-4 s^3: a root near 1e-6 and a pair of radius 100
+# with a damping of 0.005. The s^2 term lies under the edge from s to s^3,
+# which is dropped only where the hull test measures from the edge's start
+# at power 1, not from power 0.
+test theory-start-radii-pair {a lightly damped pair after a low root starts on its own circle} -body {
+    lmap entry [theory::start_radii {1e-6 1 1e-4 1e-4}] {
+        lassign $entry radius count index
+        list [format %.6g $radius] $count $index
+    }
+} -result {{1e-06 1 0} {100 2 0} {100 2 1}}
 
 test theory-roots-small {(s+1)(s+2)(s+3) has its roots at -1, -2 and -3} -body {
     lmap x [real_roots [theory::roots {6 11 6 1} test]] {format %.9f $x}
@@ -215,6 +250,14 @@ test theory-margin-conditional {of two negative-axis crossings the one with the 
 } -result {2 1 1 1}
 
 # LIMITS
+
+# One pole at 1e3 and a gain of 10: the scan runs from 1e-6 of the root to
+# 1000 times it, 100 points a decade, both ends taken.
+test theory-scan-ends {the crossing scan holds both ends of its range, the last at 1000 times the largest root} -body {
+    set points [theory::scan_points [theory::loop 10.0 [real -1e3] {}]]
+    list [llength $points] [within [lindex $points 0] 1e-3 1e-12] [within [lindex $points end] 1e6 1e-12]
+} -result {901 1 1}
+
 
 test theory-margin-unity {a loop gain of exactly 1 at DC has no crossover} -body {
     outcome {theory::margins [theory::loop 1.0 [real -1e6] {}]}
