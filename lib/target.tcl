@@ -9,6 +9,13 @@ namespace eval target {
     variable vds_max 1.5                ;# V, header of the kit's cornerMOSlv.lib
     variable command_limit 10000
     variable recursion_limit 200
+    # kB of virtual memory for the child that evaluates a target file. Tcl 8.6
+    # gives a safe interpreter no memory limit, and a file that doubles a
+    # string aborts tclsh long before the command limit, so the file runs in
+    # a child process under `ulimit -v`. tclsh with a safe interpreter maps
+    # under 7 MB and a target's dict needs kilobytes.
+    variable memory_limit 102400
+    variable self [file normalize [info script]]
     variable tolerance 1e-9             ;# relative, for range comparisons
     variable refused {}                 ;# hidden commands the file called
 }
@@ -160,8 +167,45 @@ proc target::unclosed {text} {
     return 0
 }
 
-# Evaluate the text in a safe interpreter and return its last command's value.
+# Evaluate the text in a child tclsh whose memory is limited, and return its
+# last command's value. The child runs this file as a program and answers on
+# one line; text both ways goes as hex of UTF-8, so no channel encoding of
+# either process can change it. A child that dies (out of memory above all)
+# refuses the file with one line.
 proc target::evaluate {where text} {
+    variable memory_limit
+    variable self
+    set data [binary encode hex [encoding convertto utf-8 [list $where $text]]]
+    set shell {ulimit -c 0; ulimit -v "$0" || exit 3; exec "$1" "$2"}
+    set failed [catch {exec sh -c $shell $memory_limit [info nameofexecutable] $self \
+        << $data 2>@1} output options]
+    set output [string trim $output]
+    if {!$failed && [regexp {^[0-9a-f]*$} $output] && $output ne ""
+            && ![catch {encoding convertfrom utf-8 [binary decode hex $output]} answer]
+            && [string is list $answer] && [llength $answer] == 2
+            && [lindex $answer 0] in {ok refused}} {
+        lassign $answer status value
+        if {$status eq "refused"} {
+            fail $value
+        }
+        return $value
+    }
+    if {[regexp -line {^unable to (?:re)?alloc} $output]} {
+        fail "$where: needs more than [expr {$memory_limit / 1024}] MB while it is evaluated\
+            (a string or list that keeps growing?)"
+    }
+    set code [expr {$failed ? [dict get $options -errorcode] : {}}]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS { set how "exit status [lindex $code 2]" }
+        CHILDKILLED { set how "killed by [lindex $code 2]" }
+        default { set how "it printed [shown [lindex [split $output \n] 0]]" }
+    }
+    fail "$where: the child that evaluates it gave no answer ($how)"
+}
+
+# Evaluate the text in a safe interpreter and return its last command's value.
+# This runs in the child of target::evaluate.
+proc target::evaluate_here {where text} {
     variable guards
     variable refused
     variable command_limit
@@ -682,4 +726,22 @@ proc target::cli_target {args} {
         fail "[relative $path]: cannot write: $message"
     }
     return "wrote [relative $path]"
+}
+
+# CHILD
+
+# Run as a program, this file is the child of target::evaluate: it reads
+# [list WHERE TEXT] as hex of UTF-8 on stdin and answers {ok VALUE} or
+# {refused MESSAGE} the same way on stdout.
+if {[info exists ::argv0] && [file normalize $::argv0] eq $target::self} {
+    fconfigure stdin -translation binary
+    set target::answer [list ok]
+    try {
+        lassign [encoding convertfrom utf-8 [binary decode hex [string trim [read stdin]]]] \
+            target::where target::text
+        lappend target::answer [target::evaluate_here $target::where $target::text]
+    } trap NOTAFFA {message} {
+        set target::answer [list refused $message]
+    }
+    puts [binary encode hex [encoding convertto utf-8 $target::answer]]
 }

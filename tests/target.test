@@ -187,8 +187,9 @@ foreach {name message} {
     } -result "tests/cases/target/$name.tcl: $message"
 }
 
-# A file that doubles a string fills the memory long before the command limit,
-# so it is read by bin/notaffa in a child with a memory ceiling.
+# A file that doubles a string fills the memory long before the command limit.
+# target::evaluate runs it in a child limited to 100 MB; the test's own
+# ceiling of 600 MB only keeps a broken limit from taking the machine.
 test target-safe-memory {a file that fills the memory is refused with one line} -body {
     set status 0
     set here [pwd]
@@ -206,6 +207,64 @@ test target-safe-memory {a file that fills the memory is refused with one line} 
     list $status [string match {notaffa: tests/cases/target/memory_doubling.tcl: *} $output] \
         [llength [split $output \n]]
 } -result {1 1 1}
+
+# Nothing is written for a file that the memory limit stopped.
+test target-safe-memory-target {a file that fills the memory writes nothing under build/} -setup {
+    file delete -force [file join $root build memory_doubling]
+} -body {
+    set here [pwd]
+    cd $root
+    try {
+        catch {exec sh -c {ulimit -c 0; ulimit -v 600000; exec "$0" target "$1"} \
+            bin/notaffa tests/cases/target/memory_doubling.tcl} output
+    } finally {
+        cd $here
+    }
+    list [string match {notaffa: tests/cases/target/memory_doubling.tcl: needs more than 100 MB *} $output] \
+        [file exists [file join $root build memory_doubling]]
+} -result {1 0}
+
+# The child's limit of 100 MB: a string of 30 MB is taken, one of 120 MB is
+# refused. string repeat asks for its memory in one piece and takes a refusal
+# as a Tcl error, where append's doubling aborts tclsh (target-safe-memory).
+test target-child-memory-taken {a file that holds a 30 MB string is evaluated} -body {
+    from_root {target::evaluate t.tcl {string length [string repeat x 30000000]}}
+} -result {ok 30000000}
+
+test target-child-memory-refused {a file that asks for a 120 MB string is refused} -body {
+    from_root {target::evaluate t.tcl {string length [string repeat x 120000000]}}
+} -result {refused {t.tcl: line 1: string size overflow, out of memory allocating 120000001 bytes}}
+
+test target-child-text {text beyond ASCII goes to the child and back unchanged} -body {
+    from_root {target::evaluate t.tcl "# 27 \u00b0C\nlist \u00b5A \u00e9"}
+} -result [list ok "\u00b5A \u00e9"]
+
+test target-child-refusal {a refusal in the child comes back as a refusal} -body {
+    from_root {target::evaluate t.tcl {exec true}}
+} -result {refused {t.tcl: line 1: exec is not allowed in a target file}}
+
+# The answer of a child that stands in for lib/target.tcl
+proc child_answer {name} {
+    set saved $target::self
+    set target::self [file join $::root tests cases target $name.tcl]
+    try {
+        return [from_root {target::evaluate t.tcl {list a b}}]
+    } finally {
+        set target::self $saved
+    }
+}
+
+test target-child-garbled {a child that answers a line that is not hex is refused} -body {
+    child_answer child_garbled
+} -result {refused {t.tcl: the child that evaluates it gave no answer (it printed 'not an answer')}}
+
+test target-child-exit {a child that exits with status 5 is refused} -body {
+    child_answer child_exit
+} -result {refused {t.tcl: the child that evaluates it gave no answer (exit status 5)}}
+
+test target-child-list {a child whose answer is not a pair of status and value is refused} -body {
+    child_answer child_list
+} -result {refused {t.tcl: the child that evaluates it gave no answer (it printed '6f6b206f6e652074776f')}}
 
 # CORNERS
 

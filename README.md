@@ -114,9 +114,10 @@ printed, and fails when either failed. A failing test that is listed in
 ## Targets
 
 A target is a Tcl file in `targets/` whose last command returns the dict
-below. It is evaluated in a safe interpreter with a command limit, so it can
-hold comments and variables but cannot run a program, open a file or loop
-forever.
+below. It is evaluated in a safe interpreter with a command limit, in a
+child tclsh limited to 100 MB of memory, so it can hold comments and
+variables but cannot run a program, open a file, loop forever or fill the
+memory.
 
 | key | paper | rule |
 |---|---|---|
