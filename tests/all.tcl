@@ -5,7 +5,7 @@ package require tcltest 2.5
 namespace eval ::suite {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable misses [file join $root tests misses]
-    variable outdir [file join $root build tests]
+    variable outdir ""
 }
 
 # OPTIONS
@@ -16,6 +16,13 @@ foreach {name value} $argv {
         -outdir { set ::suite::outdir [file normalize $value] }
         default { lappend options $name $value }
     }
+}
+# Each run writes its summary into a folder of its own, named by its process
+# id, so that two runs at once keep theirs apart. A folder of that name is
+# left from an earlier process that has ended, and is cleared.
+if {$::suite::outdir eq ""} {
+    set ::suite::outdir [file join $::suite::root build tests runs [pid]]
+    file delete -force $::suite::outdir
 }
 set ::suite::outfile [file join $::suite::outdir all.out]
 file mkdir [file join $::suite::outdir tmp]
@@ -88,10 +95,16 @@ namespace eval ::suite {
         }
     }
 
-    set label [file normalize $misses]
-    if {[string first $root/ $label] == 0} {
-        set label [string range $label [string length $root/] end]
+    proc shown {path} {
+        variable root
+        set path [file normalize $path]
+        if {[string first $root/ $path] == 0} {
+            return [string range $path [string length $root/] end]
+        }
+        return $path
     }
+    set label [shown $misses]
+    puts "summary: [shown $outfile]"
     puts "tests: $passed passed, $failed failed ([llength $missed] listed in $label,\
         $unexpected unexpected), $skipped skipped, $errors file errors"
 

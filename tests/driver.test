@@ -71,4 +71,33 @@ test driver-miss-not-run {a listed miss that did not run is printed} -body {
     drive miss_not_run
 } -match glob -result {0 {listed miss passed or did not run: driver-absent-2} {tests: 1 passed, 0 failed (0 listed in *, 0 unexpected), 0 skipped, 0 file errors}}
 
+# OUTPUT FOLDER
+
+# The summary line of a run of the canned files in NAME without -outdir
+proc summary_line {name} {
+    set folder [file join $::root tests cases driver $name]
+    catch {exec [info nameofexecutable] [file join $::root tests all.tcl] \
+        -testdir $folder -misses [file join $folder misses] 2>@1} output
+    return [lsearch -inline -regexp [split $output \n] {^summary: }]
+}
+
+test driver-outdir-own {two runs without -outdir write their summaries into folders of their own} -body {
+    set one [summary_line pass]
+    set two [summary_line pass]
+    set files [lmap line [list $one $two] {file join $root [string range $line 9 end]}]
+    list [regexp {^summary: build/tests/runs/[0-9]+/all.out$} $one] \
+        [regexp {^summary: build/tests/runs/[0-9]+/all.out$} $two] [expr {$one ne $two}] \
+        [file isfile [lindex $files 0]] [file isfile [lindex $files 1]]
+} -result {1 1 1 1 1}
+
+test driver-outdir-given {a run with -outdir writes its summary there} -body {
+    set folder [file join $root tests cases driver pass]
+    set outdir [file join $root build tests driver given]
+    file delete -force $outdir
+    catch {exec [info nameofexecutable] [file join $root tests all.tcl] -testdir $folder \
+        -misses [file join $folder misses] -outdir $outdir 2>@1} output
+    list [lsearch -inline -regexp [split $output \n] {^summary: }] \
+        [file isfile [file join $outdir all.out]]
+} -result {{summary: build/tests/driver/given/all.out} 1}
+
 cleanupTests
