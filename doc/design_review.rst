@@ -398,12 +398,13 @@ A random draw of 60 one-token changes to the project's measurement code (a
 comparison or an operator at a time, seed 5005) was run against the whole
 tcltest suite, and eight of the changes passed it. Each now has a case that
 tells the two apart, in the test file of its package. Each change was
-applied again to a copy of the tree holding the new cases, and the
-package's test file was run on the copy: every new case named below failed
-on its change, and all pass on the code as it stands. The Newton polygon's
-line holds four subtractions and the draw does not say which one it
-changed, so all four were run; the first was already caught by
-theory-roots-fourfold. No change was left without a test.
+applied again to a copy of commit 93f50a3, and the package's test file was
+run on the copy: every new case named below failed on its change, and all
+pass on the code as it stands. The Newton polygon's line holds four
+subtractions and the bias match two comparisons with 1e-9, and the draw
+does not say which one it changed, so all were run; the first subtraction
+was already caught by theory-roots-fourfold. No change was left without a
+test.
 
 .. list-table::
    :header-rows: 1
