@@ -45,8 +45,8 @@ affc_caparray_largest, and sign-off judges them with the two cells.
 `tclsh doc/size_sweep.tcl` draws both cells over the grid in
 `doc/cells.rst` and runs sign-off's drc and lvs on each, outside CI.
 
-At commit 348a0a8, `.ci/run` on a clean clone with an empty HOME passed
-1206 tcltest cases and failed one, the listed miss target-safe-memory.
+At commit ed14fb3, `.ci/run` on a clean clone with an empty HOME passed
+all 1231 tcltest cases; `tests/misses` lists none.
 `signoff run signoff/affc.toml` then passed drc, lvs, pex and faults for
 both cells and the four cells at the ends of their sizes, measured every
 row of `affc` on the schematic at every locked corner and input level, and
@@ -109,7 +109,12 @@ capacitor's `c` is rewritten as its units' sum by the kit's model
 
 `make test` runs the tcltest suite and then sign-off, whatever the suite
 printed, and fails when either failed. A failing test that is listed in
-`tests/misses` (name, then the reason) does not fail the suite.
+`tests/misses` (name, then the reason) does not fail the suite. Each run
+of `tclsh tests/all.tcl` writes its tcltest summary into
+`build/tests/runs/PID/all.out` and prints that path; `-outdir DIR` names a
+fixed folder instead. The test files' own run folders under
+`build/tests/NAME` are shared, so two whole runs at once still overwrite
+each other's simulations.
 
 ## Targets
 
