@@ -12,8 +12,9 @@ namespace eval target {
     # kB of virtual memory for the child that evaluates a target file. Tcl 8.6
     # gives a safe interpreter no memory limit, and a file that doubles a
     # string aborts tclsh long before the command limit, so the file runs in
-    # a child process under `ulimit -v`. tclsh with a safe interpreter maps
-    # under 7 MB and a target's dict needs kilobytes.
+    # a child process under `ulimit -v`. tclsh 8.6 with a safe interpreter
+    # peaks at 6.7 MB (VmPeak in /proc, measured on this machine), and a
+    # target's dict needs kilobytes.
     variable memory_limit 102400
     variable self [file normalize [info script]]
     variable tolerance 1e-9             ;# relative, for range comparisons
@@ -176,7 +177,8 @@ proc target::evaluate {where text} {
     variable memory_limit
     variable self
     set data [binary encode hex [encoding convertto utf-8 [list $where $text]]]
-    set shell {ulimit -c 0; ulimit -v "$0" || exit 3; exec "$1" "$2"}
+    set shell {ulimit -c 0; ulimit -v "$0" 2>/dev/null || { echo "cannot set a memory limit of $0 kB"; exit 3; }
+        exec "$1" "$2"}
     set failed [catch {exec sh -c $shell $memory_limit [info nameofexecutable] $self \
         << $data 2>@1} output options]
     set output [string trim $output]
@@ -195,10 +197,15 @@ proc target::evaluate {where text} {
             (a string or list that keeps growing?)"
     }
     set code [expr {$failed ? [dict get $options -errorcode] : {}}]
+    set line [shown [lindex [split $output \n] 0]]
     switch -- [lindex $code 0] {
         CHILDSTATUS { set how "exit status [lindex $code 2]" }
         CHILDKILLED { set how "killed by [lindex $code 2]" }
-        default { set how "it printed [shown [lindex [split $output \n] 0]]" }
+        default { set how "it printed $line" }
+    }
+    # exec says this when the child printed nothing
+    if {$failed && $output ni {"" "child process exited abnormally"}} {
+        append how ": $line"
     }
     fail "$where: the child that evaluates it gave no answer ($how)"
 }

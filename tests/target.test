@@ -262,6 +262,16 @@ test target-child-exit {a child that exits with status 5 is refused} -body {
     child_answer child_exit
 } -result {refused {t.tcl: the child that evaluates it gave no answer (exit status 5)}}
 
+test target-child-no-limit {a memory limit that the shell cannot set is refused, with the shell's line} -body {
+    set saved $target::memory_limit
+    set target::memory_limit garbled
+    try {
+        from_root {target::evaluate t.tcl {list a b}}
+    } finally {
+        set target::memory_limit $saved
+    }
+} -result {refused {t.tcl: the child that evaluates it gave no answer (exit status 3: 'cannot set a memory limit of garbled kB')}}
+
 test target-child-list {a child whose answer is not a pair of status and value is refused} -body {
     child_answer child_list
 } -result {refused {t.tcl: the child that evaluates it gave no answer (it printed '6f6b206f6e652074776f')}}
