@@ -2,17 +2,8 @@ set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 package require notaffa::caparray
 
-if {$argc < 1 || $argc > 3} {
-    puts stderr "usage: tclsh cells/affc_caparray_spice.tcl SIZING \[CELL \[OUTPUT\]\]"
-    exit 2
-}
-lassign $argv sizing_path cell output
-if {$cell eq ""} {
-    set cell affc_caparray
-}
-if {$output eq ""} {
-    set output [file join $here $cell.spice]
-}
+lassign [layout::writer_arguments cells/affc_caparray_spice.tcl affc_caparray $argv] \
+    sizing_path cell output
 set sizing [target::relative $sizing_path]
 
 try {

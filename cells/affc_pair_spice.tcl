@@ -4,22 +4,13 @@ lappend auto_path [file join $root lib]
 package require notaffa::netlist
 package require notaffa::pair
 
-if {$argc < 1 || $argc > 3} {
-    puts stderr "usage: tclsh cells/affc_pair_spice.tcl SIZING \[CELL \[OUTPUT\]\]"
-    exit 2
-}
-lassign $argv sizing_path cell output
-if {$cell eq ""} {
-    set cell affc_pair
-}
+lassign [layout::writer_arguments cells/affc_pair_spice.tcl affc_pair $argv] \
+    sizing_path cell output
 
 set shown [target::relative $sizing_path]
 
 try {
     layout::checked_cell CELL $cell
-    if {$output eq ""} {
-        set output [file join $here $cell.spice]
-    }
     set sizing [netlist::check $shown [netlist::read_dict $sizing_path $shown]]
     set plan [pair::plan $sizing [pair::arrangement [file join $here affc_pair.dict]]]
 } trap NOTAFFA message {

@@ -305,6 +305,26 @@ proc layout::checked_cell {key name} {
 
 # SCHEMATICS
 
+# SIZING, CELL and OUTPUT from the arguments of the schematic writer SCRIPT
+# (cells/NAME_spice.tcl SIZING [CELL [OUTPUT]]). CELL defaults to DEFAULT and
+# OUTPUT to CELL.spice beside the writer. Wrong arguments print the usage and
+# leave tclsh with status 2.
+proc layout::writer_arguments {script default arguments} {
+    variable root
+    if {[llength $arguments] < 1 || [llength $arguments] > 3} {
+        puts stderr "usage: tclsh $script SIZING \[CELL \[OUTPUT\]\]"
+        exit 2
+    }
+    lassign $arguments sizing cell output
+    if {$cell eq ""} {
+        set cell $default
+    }
+    if {$output eq ""} {
+        set output [file join $root [file dirname $script] $cell.spice]
+    }
+    return [list $sizing $cell $output]
+}
+
 # Writes LINES to PATH through a part file, so a writer that stops halfway
 # leaves no file that make takes as current
 proc layout::write_lines {path lines} {
