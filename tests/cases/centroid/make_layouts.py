@@ -3,6 +3,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_cases import draw, new_layout, write  # noqa: E402
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -38,11 +41,6 @@ A_HEAVY = ["DAABAABBAD", "DBBABBAABD", "DABBABBBAD", "DBAABAAABD"]
 
 def swapped(rows):
     return [row.translate(str.maketrans("AB", "BA")) for row in rows]
-
-
-def draw(cell, layer, x1, y1, x2, y2):
-    layout = cell.layout()
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def track_y(row, letter):
@@ -95,16 +93,6 @@ def array(cell, rows, shifts=None, bridges=(), label_layer=METAL3_LABEL):
 
     for first, second in bridges:
         draw(cell, METAL2, right - 0.4, track_y(0, first) - 0.2, right, track_y(0, second) + 0.2)
-
-
-def new_layout(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-def write(layout, directory, name):
-    layout.write(os.path.join(directory, name + ".gds"))
 
 
 def case(directory, name, rows, **options):

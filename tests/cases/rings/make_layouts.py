@@ -3,6 +3,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gds_cases import draw, new_layout, write  # noqa: E402
+
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
@@ -31,11 +34,6 @@ NMOS_PAIR = ("nmos", 5.0, 1.0)
 PMOS_LOAD = ("pmos", 2.0, 0.5)
 ALPHA = ("nmos", 5.0, 1.0)
 BETA = ("nmos", 3.0, 0.5)
-
-
-def draw(cell, layer, x1, y1, x2, y2):
-    layout = cell.layout()
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
 
 
 def frame(cell, layer, x1, y1, x2, y2, width, gap=0.0, trim=0.0):
@@ -121,16 +119,6 @@ def ring(top, tap, box, gap=0.0, well=True, space=TAP_SPACE, left_space=None,
         frame(top, NWELL, x1 + WELL_OVER, y1 + WELL_OVER, x2 - WELL_OVER, y2 - WELL_OVER,
               TAP_WIDTH + 2 * WELL_OVER)
     return (x1 - TAP_WIDTH, y1 - TAP_WIDTH, x2 + TAP_WIDTH, y2 + TAP_WIDTH)
-
-
-def new_layout(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-def write(layout, directory, name):
-    layout.write(os.path.join(directory, name + ".gds"))
 
 
 # CASES
