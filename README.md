@@ -45,7 +45,7 @@ affc_caparray_largest, and sign-off judges them with the two cells.
 `tclsh doc/size_sweep.tcl` draws both cells over the grid in
 `doc/cells.rst` and runs sign-off's drc and lvs on each, outside CI.
 
-At commit bd4d37a, `.ci/run` on a clean clone with an empty HOME passed
+At commit d2e8acd, `.ci/run` on a clean clone with an empty HOME passed
 all 1232 tcltest cases; `tests/misses` lists none.
 `signoff run signoff/affc.toml` then passed drc, lvs, pex and faults for
 both cells and the four cells at the ends of their sizes, measured every
